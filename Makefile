@@ -1,0 +1,34 @@
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
+
+CELLS := transmission_gate_demo differential_pair_demo buffer
+PACKAGE := $(wildcard tcl/diobiquad/*.tcl)
+
+.PHONY: all layouts netlists test clean
+.DELETE_ON_ERROR:
+
+all: layouts netlists
+
+layouts: $(CELLS:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.tcl layout/build.tcl design/sizes.tcl $(PACKAGE)
+	@rm -rf build/mag/$*
+	@mkdir -p build/gds build/mag/$*
+	cd build/mag/$* && CELL=$* DIOBIQUAD_ROOT=$(CURDIR) $(MAGIC) $(CURDIR)/layout/build.tcl </dev/null >build.log 2>&1 \
+		|| { tail -20 build.log; exit 1; }
+	@test -s $@
+
+netlists: $(CELLS:%=build/netlist/%.spice)
+
+build/netlist/%.spice: netlist/%.spice design/sizes.tcl design/check_sizes.tcl
+	@mkdir -p build/netlist
+	tclsh design/check_sizes.tcl $< design/sizes.tcl
+	cp $< $@
+
+test: all
+	bash tests/run
+	signoff run signoff/biquad_lpf.toml
+
+clean:
+	rm -rf build

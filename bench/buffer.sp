@@ -1,0 +1,53 @@
+* buffer bench: operating point, gain and loaded bandwidth
+.param vdd={vdd} vcm={vcm} ibias_scale={ibias_scale}
+.param iref={0.25u*ibias_scale}
+.param cs=0.5p
+
+* switch of the fixture, as in the filter
+.subckt fixture_switch A B PH PHB VDD VSS
+Xn A PH B VSS sky130_fd_pr__nfet_g5v0d10v5 W=1.0 L=0.5
+Xp A PHB B VDD sky130_fd_pr__pfet_g5v0d10v5 W=1.0 L=0.5
+.ends
+
+VDD VDD 0 {vdd}
+IREF1 VDD IBIAS1 {iref}
+IREF2 VDD IBIAS2 {iref}
+
+* buffer loaded by one sampling capacitor through a closed switch
+VCMP SPC 0 {vcm}
+VCMN SNC 0 {vcm}
+VDIFFP SP SPC dc 0 ac 0.5
+VDIFFN SN SNC dc 0 ac -0.5
+XDUT SP SN DOP DON IBIAS1 VDD 0 buffer
+XLP DOP DLP VDD 0 VDD 0 fixture_switch
+XLN DON DLN VDD 0 VDD 0 fixture_switch
+C1 DLP 0 {cs}
+C2 DLN 0 {cs}
+
+* next pass, fed at the common mode that the first one gives; copied
+* through ideal sources, so it does not load the first
+ENP NP 0 DOP 0 1
+ENN NN 0 DON 0 1
+XNEXT NP NN NOP NON IBIAS2 VDD 0 buffer
+
+.options reltol=1e-5
+.control
+op
+let out_cm_v = (v(dop) + v(don)) / 2
+let tail_v = v(xdut.tail)
+let next_tail_v = v(xnext.tail)
+let supply_ua = -i(VDD) * 1e6 / 2
+print out_cm_v tail_v next_tail_v supply_ua
+
+dc VDIFFP -0.01 0.01 0.01
+let gain = (v(dop)[2] - v(don)[2] - v(dop)[0] + v(don)[0]) / 0.02
+print gain
+
+ac dec 40 1k 1g
+let response = mag(v(dop) - v(don))
+let level = 0.7071 * response[0]
+meas ac bandwidth_hz when response=level fall=1
+let bandwidth_mhz = bandwidth_hz / 1e6
+print bandwidth_mhz
+.endc
+.end

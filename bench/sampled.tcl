@@ -1,0 +1,141 @@
+namespace eval sampled {}
+
+proc sampled::fail {message} {
+    puts stderr "[file tail $::argv0]: $message"
+    exit 1
+}
+
+# columns of an ngspice wrdata file
+#
+# wrdata writes a scale column before each vector, so a line of n vectors
+# has 2n numbers. Returns {time {vector ...}} with one list per vector.
+proc sampled::read_wrdata {path vectors} {
+    if {![file readable $path]} {
+        sampled::fail "cannot read $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+
+    set time {}
+    set columns [lrepeat $vectors {}]
+    set number 0
+    set previous -Inf
+    foreach line [split $text \n] {
+        incr number
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] == 0} {
+            continue
+        }
+        if {[llength $fields] != 2 * $vectors} {
+            sampled::fail "$path line $number: [llength $fields] fields, expected [expr {2 * $vectors}]"
+        }
+        foreach field $fields {
+            if {![string is double -strict $field]} {
+                sampled::fail "$path line $number: \"$field\" is not a number"
+            }
+        }
+        set t [lindex $fields 0]
+        if {$t < $previous} {
+            sampled::fail "$path line $number: time goes back"
+        }
+        set previous $t
+        lappend time $t
+        for {set i 0} {$i < $vectors} {incr i} {
+            lset columns $i end+1 [lindex $fields [expr {2 * $i + 1}]]
+        }
+    }
+    if {[llength $time] < 2} {
+        sampled::fail "$path: no data"
+    }
+    return [list $time $columns]
+}
+
+# values at given times, by linear interpolation; every time must lie
+# inside the data
+proc sampled::sample {time values times} {
+    set count [llength $time]
+    set first [lindex $time 0]
+    set last [lindex $time end]
+    set result {}
+    set i 0
+    foreach t $times {
+        if {$t < $first || $t > $last} {
+            sampled::fail "sample at $t s lies outside the data ($first to $last s)"
+        }
+        while {$i < $count - 2 && [lindex $time [expr {$i + 1}]] < $t} {
+            incr i
+        }
+        while {$i > 0 && [lindex $time $i] > $t} {
+            incr i -1
+        }
+        set t0 [lindex $time $i]
+        set t1 [lindex $time [expr {$i + 1}]]
+        set v0 [lindex $values $i]
+        set v1 [lindex $values [expr {$i + 1}]]
+        if {$t1 == $t0} {
+            lappend result $v1
+        } else {
+            lappend result [expr {$v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
+        }
+    }
+    return $result
+}
+
+# least-squares fit y = a u + c; returns {a c}
+proc sampled::fit {u y} {
+    set n [llength $u]
+    set su 0.0; set sy 0.0; set suu 0.0; set suy 0.0
+    foreach a $u b $y {
+        set su [expr {$su + $a}]
+        set sy [expr {$sy + $b}]
+        set suu [expr {$suu + $a * $a}]
+        set suy [expr {$suy + $a * $b}]
+    }
+    set det [expr {$n * $suu - $su * $su}]
+    if {$det == 0} {
+        sampled::fail "fit: the input does not vary"
+    }
+    set a [expr {($n * $suy - $su * $sy) / $det}]
+    set c [expr {($sy - $a * $su) / $n}]
+    return [list $a $c]
+}
+
+# amplitude of DFT bin k of a real sequence (peak value of that tone)
+proc sampled::amplitude {values k} {
+    set n [llength $values]
+    set re 0.0
+    set im 0.0
+    set step [expr {2.0 * acos(-1) * $k / $n}]
+    set j 0
+    foreach v $values {
+        set re [expr {$re + $v * cos($step * $j)}]
+        set im [expr {$im - $v * sin($step * $j)}]
+        incr j
+    }
+    return [expr {2.0 * hypot($re, $im) / $n}]
+}
+
+# harmonic distortion of a sequence holding a whole number of periods:
+# harmonics 2 to 9 of bin k against the fundamental of reference
+proc sampled::thd_db {values k {reference {}}} {
+    if {$reference eq ""} {
+        set reference $values
+    }
+    set n [llength $values]
+    if {9 * $k >= $n / 2} {
+        sampled::fail "thd: $n samples are too few for nine harmonics of bin $k"
+    }
+    set fundamental [sampled::amplitude $reference $k]
+    if {$fundamental <= 0} {
+        sampled::fail "thd: no fundamental in bin $k"
+    }
+    set power 0.0
+    for {set h 2} {$h <= 9} {incr h} {
+        set power [expr {$power + [sampled::amplitude $values [expr {$h * $k}]] ** 2}]
+    }
+    if {$power == 0} {
+        return -300.0
+    }
+    return [expr {10.0 * log10($power) - 20.0 * log10($fundamental)}]
+}

@@ -1,0 +1,123 @@
+proc fail {message} {
+    puts stderr "check_sizes: $message"
+    exit 1
+}
+
+proc read_lines {path} {
+    if {[catch {open $path r} channel]} {
+        fail "cannot read $path"
+    }
+    set text [read $channel]
+    close $channel
+
+    # join continuation lines, drop comments
+    set lines {}
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*"} {
+            continue
+        }
+        if {[string index $line 0] eq "+"} {
+            if {$lines eq ""} {
+                fail "$path: continuation line before any statement"
+            }
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+    return $lines
+}
+
+proc equal {a b} {
+    return [expr {abs($a - $b) <= 1e-9 + 1e-6 * abs($b)}]
+}
+
+if {[llength $argv] != 2} {
+    fail "usage: check_sizes.tcl NETLIST SIZES"
+}
+lassign $argv netlist sizes_file
+
+if {![file readable $sizes_file]} {
+    fail "cannot read $sizes_file"
+}
+if {[catch {source $sizes_file} message] || ![info exists sizes]} {
+    fail "$sizes_file does not define the dict sizes: $message"
+}
+if {[catch {dict size $sizes}]} {
+    fail "$sizes_file: sizes is not a dict"
+}
+
+set cell ""
+set counts [dict create]
+foreach line [read_lines $netlist] {
+    set words [regexp -all -inline {\S+} $line]
+    set keyword [string tolower [lindex $words 0]]
+    if {$keyword eq ".subckt"} {
+        if {$cell ne ""} {
+            fail "$netlist: more than one .subckt"
+        }
+        set cell [lindex $words 1]
+        if {![dict exists $sizes $cell]} {
+            fail "$netlist: cell $cell has no entry in $sizes_file"
+        }
+        continue
+    }
+    if {[string index $keyword 0] ne "x" || $cell eq ""} {
+        continue
+    }
+
+    # devices of the kit, not instances of other cells
+    set model ""
+    set params [dict create]
+    foreach word [lrange $words 1 end] {
+        if {[regexp {^([A-Za-z]+)=(.*)$} $word -> key value]} {
+            dict set params [string tolower $key] $value
+        } elseif {[string match sky130_fd_pr__* $word]} {
+            set model $word
+        }
+    }
+    if {$model eq ""} {
+        continue
+    }
+
+    set name [lindex $words 0]
+    if {![regexp {^[Xx]([A-Za-z]+)_[A-Za-z0-9]+$} $name -> group]} {
+        fail "$netlist: device $name is not named X<group>_<index>"
+    }
+    if {![dict exists $sizes $cell $group]} {
+        fail "$netlist: device $name: group $group has no entry for $cell in $sizes_file"
+    }
+    foreach key {w l} {
+        if {![dict exists $params $key]} {
+            fail "$netlist: device $name has no [string toupper $key]"
+        }
+        set value [dict get $params $key]
+        if {![string is double -strict $value]} {
+            fail "$netlist: device $name: [string toupper $key]=$value is not a number in um"
+        }
+        set expected [dict get $sizes $cell $group $key]
+        if {![equal $value $expected]} {
+            fail "$netlist: device $name: [string toupper $key]=$value, sizes give $expected"
+        }
+    }
+    dict incr counts $group
+}
+
+if {$cell eq ""} {
+    fail "$netlist: no .subckt found"
+}
+if {[dict size $counts] == 0} {
+    fail "$netlist: no kit device found in $cell"
+}
+foreach group [dict keys [dict get $sizes $cell]] {
+    if {![dict exists $counts $group]} {
+        fail "$netlist: group $group of $cell has no device"
+    }
+    set count [dict get $counts $group]
+    set fingers [dict get $sizes $cell $group fingers]
+    if {$count % $fingers != 0} {
+        fail "$netlist: group $group has $count devices, not a multiple of $fingers fingers"
+    }
+    puts "$cell $group: $count devices agree with $sizes_file"
+}

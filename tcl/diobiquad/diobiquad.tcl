@@ -1,0 +1,130 @@
+namespace eval diobiquad {
+    variable grid 0.005
+    namespace export transmission_gate differential_pair
+}
+
+# named parameters
+#
+# spec is a list of {name kind default check}, where kind is one of
+#   real  check {min max}      a length in um or a plain number
+#   int   check {min max}
+#   enum  check {choice ...}
+#   bool  check {}
+#   text  check {}             a net or instance name, no white space
+#   point check {}             {x y} in um
+# A value given as "" for a parameter without a default is an error.
+proc diobiquad::options {caller spec arglist} {
+    set names {}
+    set values [dict create]
+    foreach entry $spec {
+        lassign $entry name kind default check
+        lappend names -$name
+        dict set values $name $default
+    }
+    if {[llength $arglist] % 2 != 0} {
+        error "$caller: parameters come in -name value pairs, got \"$arglist\""
+    }
+    foreach {key value} $arglist {
+        if {[lsearch -exact $names $key] < 0} {
+            error "$caller: unknown parameter $key, accepted: [join $names {, }]"
+        }
+        dict set values [string range $key 1 end] $value
+    }
+    foreach entry $spec {
+        lassign $entry name kind default check
+        set value [dict get $values $name]
+        if {$value eq ""} {
+            error "$caller: parameter -$name is required"
+        }
+        switch -- $kind {
+            real {
+                lassign $check low high
+                if {![string is double -strict $value] || $value < $low || $value > $high} {
+                    error "$caller: parameter -$name is \"$value\", accepted range $low to $high"
+                }
+                if {![diobiquad::on_grid $value]} {
+                    error "$caller: parameter -$name is \"$value\", which is off the $diobiquad::grid um grid"
+                }
+            }
+            int {
+                lassign $check low high
+                if {![string is integer -strict $value] || $value < $low || $value > $high} {
+                    error "$caller: parameter -$name is \"$value\", accepted range $low to $high"
+                }
+            }
+            enum {
+                if {[lsearch -exact $check $value] < 0} {
+                    error "$caller: parameter -$name is \"$value\", accepted values: [join $check {, }]"
+                }
+            }
+            bool {
+                if {![string is boolean -strict $value]} {
+                    error "$caller: parameter -$name is \"$value\", accepted values: true, false"
+                }
+            }
+            text {
+                if {![regexp {^[A-Za-z_][A-Za-z0-9_\[\]]*$} $value]} {
+                    error "$caller: parameter -$name is \"$value\", accepted: a name of letters, digits and underscores"
+                }
+            }
+            point {
+                if {[llength $value] != 2 || ![string is double -strict [lindex $value 0]] \
+                        || ![string is double -strict [lindex $value 1]] \
+                        || ![diobiquad::on_grid [lindex $value 0]] \
+                        || ![diobiquad::on_grid [lindex $value 1]]} {
+                    error "$caller: parameter -$name is \"$value\", accepted: {x y} in um on the $diobiquad::grid um grid"
+                }
+            }
+            default {
+                error "$caller: parameter -$name has an unknown kind $kind"
+            }
+        }
+    }
+    return $values
+}
+
+proc diobiquad::on_grid {value} {
+    variable grid
+    set steps [expr {$value / $grid}]
+    return [expr {abs($steps - round($steps)) < 1e-6}]
+}
+
+# round a length in um to the manufacturing grid
+proc diobiquad::snap {value} {
+    variable grid
+    return [format %.3f [expr {round($value / $grid) * $grid}]]
+}
+
+# terminals
+#
+# A generator returns a dictionary of its terminals. Each value is a
+# dictionary with the keys net, layer and box ({llx lly urx ury} in um).
+proc diobiquad::terminal {net layer box} {
+    return [dict create net $net layer $layer box [lmap v $box {diobiquad::snap $v}]]
+}
+
+# geometry in um
+
+proc diobiquad::set_box {box} {
+    lassign [lmap v $box {diobiquad::snap $v}] x1 y1 x2 y2
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+}
+
+proc diobiquad::paint_box {layer box} {
+    diobiquad::set_box $box
+    paint $layer
+}
+
+# the current box in um
+proc diobiquad::box_um {} {
+    set scale [expr {[cif scale out] * 1.0}]
+    return [lmap v [box values] {diobiquad::snap [expr {$v * $scale}]}]
+}
+
+# label a port on a metal box of the edit cell
+proc diobiquad::label_port {name layer box {direction inout}} {
+    diobiquad::set_box $box
+    magic::label $name FreeSans 0.1um 0 0 0 c $layer
+    magic::port make
+    magic::port $name class $direction
+}

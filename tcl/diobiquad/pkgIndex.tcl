@@ -1,0 +1,6 @@
+package ifneeded diobiquad 0.1 [list apply {{dir} {
+    foreach file {diobiquad.tcl transmission_gate.tcl differential_pair.tcl} {
+        source [file join $dir $file]
+    }
+    package provide diobiquad 0.1
+}} $dir]

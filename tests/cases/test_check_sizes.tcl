@@ -1,0 +1,72 @@
+set root [file normalize [file join [file dirname [info script]] .. ..]]
+set script [file join $root design check_sizes.tcl]
+set work [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] test_check_sizes.[pid]]
+file mkdir $work
+
+set sizes_text {
+set sizes {
+    demo {
+        pair {w 1.0 l 16.0 fingers 2}
+        tail {w 1.0 l 2.0 fingers 1}
+    }
+}
+}
+
+set netlist_text {* demo
+.subckt demo A B T VSS
+Xpair_a1 A B T T sky130_fd_pr__nfet_g5v0d10v5 W=1.0 L=16.0
+Xpair_a2 A B T T sky130_fd_pr__nfet_g5v0d10v5
++ W=1.0 L=16.0
+Xtail_1 T B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1.0 L=2.0
+.ends
+}
+
+proc write {name text} {
+    global work
+    set path [file join $work $name]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+proc status {netlist sizes} {
+    global script
+    return [catch {exec tclsh $script $netlist $sizes 2>@1}]
+}
+
+set failed 0
+proc check {name condition} {
+    global failed
+    if {$condition} {
+        puts "PASS $name"
+    } else {
+        puts "FAIL $name"
+        set failed 1
+    }
+}
+
+set sizes [write sizes.tcl $sizes_text]
+check agrees [expr {[status [write good.spice $netlist_text] $sizes] == 0}]
+
+# W off by 1 ppm of the value is within rounding; 10 ppm is not
+check within_rounding [expr {[status [write near.spice [string map {"W=1.0 L=2.0" "W=1.000001 L=2.0"} $netlist_text]] $sizes] == 0}]
+check just_past_rounding [expr {[status [write past.spice [string map {"W=1.0 L=2.0" "W=1.00001 L=2.0"} $netlist_text]] $sizes] != 0}]
+
+check wrong_length [expr {[status [write length.spice [string map {"L=16.0\n+" "L=15.0\n+" "+ W=1.0 L=16.0" "+ W=1.0 L=15.0"} $netlist_text]] $sizes] != 0}]
+check unknown_group [expr {[status [write group.spice [string map {Xtail_1 Xmirror_1} $netlist_text]] $sizes] != 0}]
+check unnamed_device [expr {[status [write unnamed.spice [string map {Xtail_1 Xtail} $netlist_text]] $sizes] != 0}]
+check fingers_multiple [expr {[status [write fingers.spice [string map {"Xpair_a2 A B T T sky130_fd_pr__nfet_g5v0d10v5\n+ W=1.0 L=16.0\n" ""} $netlist_text]] $sizes] != 0}]
+check group_without_device [expr {[status [write nogroup.spice [string map {"Xtail_1 T B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1.0 L=2.0\n" ""} $netlist_text]] $sizes] != 0}]
+check missing_width [expr {[status [write nowidth.spice [string map {"W=1.0 L=2.0" "L=2.0"} $netlist_text]] $sizes] != 0}]
+check garbled_width [expr {[status [write garbled.spice [string map {"W=1.0 L=2.0" "W=1.O L=2.0"} $netlist_text]] $sizes] != 0}]
+check unknown_cell [expr {[status [write cell.spice [string map {".subckt demo" ".subckt other"} $netlist_text]] $sizes] != 0}]
+check no_subckt [expr {[status [write empty.spice "* nothing\n"] $sizes] != 0}]
+check missing_netlist [expr {[status [file join $work absent.spice] $sizes] != 0}]
+check missing_sizes [expr {[status [file join $work good.spice] [file join $work absent.tcl]] != 0}]
+check garbled_sizes [expr {[status [file join $work good.spice] [write bad.tcl "set sizes \{demo"]] != 0}]
+
+if {!$failed} {
+    file delete -force $work
+}
+exit $failed

@@ -1,7 +1,7 @@
 * buffer bench: distortion of each pass in the switched filter core
 .param vdd={vdd} vcm={vcm} ibias_scale={ibias_scale}
 .param iref={0.25u*ibias_scale}
-.param cs=0.5p ci1={1.271*cs} ci2={4.930*cs} ci3={3.679*cs} ci4={1.456*cs} ch={cs}
+.param cs=0.4p ci1={1.271*cs} ci2={4.930*cs} ci3={3.679*cs} ci4={1.456*cs} ch={cs}
 .param period=5u gap=20n edge=5n amplitude=1.0 tone=1k
 
 * switch of the fixture, as in the filter

@@ -16,7 +16,7 @@ set sizes {
     buffer {
         pair      {w 0.6 l 16.0 fingers 2}
         load      {w 0.6 l 16.0 fingers 2}
-        tail      {w 1.0 l 2.0 fingers 12}
-        reference {w 1.0 l 2.0 fingers 1}
+        tail      {w 4.0 l 4.0 fingers 12}
+        reference {w 4.0 l 4.0 fingers 1}
     }
 }

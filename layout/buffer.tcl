@@ -75,12 +75,16 @@ proc buffer::device_row {instance w l fingers x y} {
 # tail mirror geometry, from the bottom of the p+ ring
 set tail_w [dict get $tail_size w]
 set tail_l [dict get $tail_size l]
-if {[dict get $reference_size fingers] != 1 || [dict get $tail_size fingers] % 2 != 0
-        || [dict get $tail_size fingers] < 2
+set tail_fingers [dict get $tail_size fingers]
+if {[dict get $reference_size fingers] != 1 || $tail_fingers < 2
         || [dict get $reference_size w] != $tail_w || [dict get $reference_size l] != $tail_l} {
-    error "buffer: the mirror row takes one reference segment and an even number of tail segments of its size"
+    error "buffer: the mirror row takes one reference segment and at least two tail segments of its size"
 }
-set half_row [expr {[dict get $tail_size fingers] / 2}]
+
+# The reference ends the left group with its drain on the row end, which
+# needs an even number of tail segments on the left.
+set left_tail [expr {2 * round($tail_fingers / 4.0 - 0.01)}]
+set right_tail [expr {$tail_fingers - $left_tail}]
 set ring_bottom 0.15
 set gate_bottom [expr {$ring_bottom + $buffer::ring_below}]
 set ring_top [expr {$gate_bottom + $tail_w + $buffer::ring_above}]
@@ -98,12 +102,12 @@ set axis [diobiquad::snap [expr {($x1 + $x2) / 2.0}]]
 # with the left group and has its drain on the row end next to the gap.
 set pitch [expr {$tail_l + 0.29}]
 set gap 0.31
-set row_width [expr {(2 * $half_row + 1) * $pitch + 2 * 0.29 + $gap}]
+set row_width [expr {($tail_fingers + 1) * $pitch + 2 * 0.29 + $gap}]
 set row_left [expr {$axis - $row_width / 2.0}]
-set left [buffer::device_row tail_left $tail_w $tail_l [expr {$half_row + 1}] \
+set left [buffer::device_row tail_left $tail_w $tail_l [expr {$left_tail + 1}] \
     [diobiquad::snap [expr {$row_left + 0.29}]] $gate_bottom]
-set right [buffer::device_row tail_right $tail_w $tail_l $half_row \
-    [diobiquad::snap [expr {$row_left + ($half_row + 1) * $pitch + 0.29 + $gap + 0.29}]] $gate_bottom]
+set right [buffer::device_row tail_right $tail_w $tail_l $right_tail \
+    [diobiquad::snap [expr {$row_left + ($left_tail + 1) * $pitch + 0.29 + $gap + 0.29}]] $gate_bottom]
 set reference_drain [lindex $left end]
 set sources {}
 set drains {}
@@ -148,8 +152,10 @@ buffer::via $reference_drain $via_y
 set ibias_box [buffer::paint metal2 [expr {$reference_drain - 0.13}] 0 \
     [expr {$reference_drain + 0.13}] [expr {$via_y + 0.16}]]
 
-# tail strap on the axis up to the pair ring
-buffer::paint metal1 [expr {$axis - 0.15}] $ring_top [expr {$axis + 0.15}] $tail_bottom
+# tail strap on the axis up to the pair ring, labelled so that benches
+# can probe the tail
+set strap [buffer::paint metal1 [expr {$axis - 0.15}] $ring_top [expr {$axis + 0.15}] $tail_bottom]
+diobiquad::label_net TAIL metal1 $strap
 
 # ports
 foreach {port terminal direction} {

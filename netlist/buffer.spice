@@ -16,17 +16,17 @@ Xload_b1 VDD VDD OUTP OUTP sky130_fd_pr__nfet_g5v0d10v5 W=0.6 L=16.0
 Xload_b2 VDD VDD OUTP OUTP sky130_fd_pr__nfet_g5v0d10v5 W=0.6 L=16.0
 
 * tail mirror, 12 to 1
-Xreference_1 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1.0 L=2.0
-Xtail_1 TAIL IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1.0 L=2.0
-Xtail_2 TAIL IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1.0 L=2.0
-Xtail_3 TAIL IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1.0 L=2.0
-Xtail_4 TAIL IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1.0 L=2.0
-Xtail_5 TAIL IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1.0 L=2.0
-Xtail_6 TAIL IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1.0 L=2.0
-Xtail_7 TAIL IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1.0 L=2.0
-Xtail_8 TAIL IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1.0 L=2.0
-Xtail_9 TAIL IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1.0 L=2.0
-Xtail_10 TAIL IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1.0 L=2.0
-Xtail_11 TAIL IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1.0 L=2.0
-Xtail_12 TAIL IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1.0 L=2.0
+Xreference_1 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4.0 L=4.0
+Xtail_1 TAIL IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4.0 L=4.0
+Xtail_2 TAIL IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4.0 L=4.0
+Xtail_3 TAIL IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4.0 L=4.0
+Xtail_4 TAIL IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4.0 L=4.0
+Xtail_5 TAIL IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4.0 L=4.0
+Xtail_6 TAIL IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4.0 L=4.0
+Xtail_7 TAIL IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4.0 L=4.0
+Xtail_8 TAIL IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4.0 L=4.0
+Xtail_9 TAIL IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4.0 L=4.0
+Xtail_10 TAIL IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4.0 L=4.0
+Xtail_11 TAIL IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4.0 L=4.0
+Xtail_12 TAIL IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4.0 L=4.0
 .ends

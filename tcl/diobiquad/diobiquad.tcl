@@ -100,6 +100,10 @@ proc diobiquad::snap {value} {
 # A generator returns a dictionary of its terminals. Each value is a
 # dictionary with the keys net, layer and box ({llx lly urx ury} in um).
 proc diobiquad::terminal {net layer box} {
+    set short {m1 metal1 m2 metal2 m3 metal3 li locali}
+    if {[dict exists $short $layer]} {
+        set layer [dict get $short $layer]
+    }
     return [dict create net $net layer $layer box [lmap v $box {diobiquad::snap $v}]]
 }
 
@@ -127,4 +131,10 @@ proc diobiquad::label_port {name layer box {direction inout}} {
     magic::label $name FreeSans 0.1um 0 0 0 c $layer
     magic::port make
     magic::port $name class $direction
+}
+
+# name a net with a label that is not a port
+proc diobiquad::label_net {name layer box} {
+    diobiquad::set_box $box
+    magic::label $name FreeSans 0.1um 0 0 0 c $layer
 }

@@ -1,0 +1,179 @@
+Primitive reference
+===================
+
+The generators form the Tcl package ``diobiquad`` in ``tcl/diobiquad/``.
+They run inside Magic with the sky130A technology and use Magic's own sky130
+device generators for the transistors. Each generator takes named
+parameters, checks all of them before it draws, draws into the current edit
+cell and returns a dictionary of its terminals. A terminal is a dictionary
+with the keys ``net``, ``layer`` (``metal1`` or ``metal2``) and ``box``
+(``{llx lly urx ury}`` in um), large enough for a via, so an assembly script
+can route to it without reading geometry. A bad parameter raises a Tcl
+error that names the parameter and its accepted range, and nothing is drawn.
+
+Lengths are in um and lie on the 0.005 um grid. ``-origin`` places the lower
+left corner of the generated shapes. Implant and thick-oxide layers that
+Magic adds reach up to 0.27 um beyond that box, which an assembly leaves
+clear. ``-name`` prefixes the instance names of the devices, and a name
+already used in the cell is refused.
+
+transmission_gate
+-----------------
+
+One ``sky130_fd_pr__nfet_g5v0d10v5`` and one ``sky130_fd_pr__pfet_g5v0d10v5``
+of equal size side by side, the nfet in a p+ ring and the pfet in an n-well
+with an n+ ring.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Range
+     - Default
+   * - ``-name``
+     - letters, digits, underscores
+     - required
+   * - ``-origin``
+     - ``{x y}``
+     - ``{0 0}``
+   * - ``-w``
+     - 0.42 to 20 (per finger)
+     - required
+   * - ``-l``
+     - 0.5 to 20
+     - required
+   * - ``-fingers``
+     - 1 to 8
+     - 1
+   * - ``-wiring``
+     - ``switch`` or ``inverter``
+     - ``switch``
+
+.. list-table::
+   :header-rows: 1
+
+   * - Terminal
+     - Wiring
+     - Net
+   * - ``a``, ``b``
+     - switch
+     - the joined drains and the joined sources
+   * - ``gn``, ``gp``
+     - switch
+     - nfet gate and pfet gate
+   * - ``in``, ``out``
+     - inverter
+     - the joined gates and the joined drains
+   * - ``vss``, ``vdd``
+     - both
+     - p+ ring (nfet body) and n+ ring (pfet n-well)
+
+One row at W 1.0, L 0.5 and one finger is 6.11 by 3.62 um. Separate n-wells
+must touch or lie 2.0 um apart, so rows are abutted (as in the demonstration
+cell) or mirrored so that the pfets face each other.
+
+differential_pair
+-----------------
+
+An nfet pair interdigitated as A B B A (repeated) in one shared-diffusion
+row, with a matched load pair above it. ``-fingers`` and ``-load_fingers``
+are segments per device.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Range
+     - Default
+   * - ``-name``, ``-origin``
+     - as above
+     - ``pair``, ``{0 0}``
+   * - ``-w``, ``-l``
+     - 0.42 to 20, 0.5 to 20, on a 0.01 um grid
+     - required
+   * - ``-fingers``
+     - 2 to 8, even
+     - 2
+   * - ``-load_type``
+     - ``nfet`` or ``pfet``
+     - ``nfet``
+   * - ``-load_w``, ``-load_l``
+     - as ``-w``, ``-l``
+     - required
+   * - ``-load_fingers``
+     - 2 to 8, even
+     - 2
+   * - ``-load_wiring``
+     - ``diodes`` or ``mirror`` (pfet loads only)
+     - ``diodes``
+   * - ``-isolation``
+     - ``true`` or ``false`` (nfet loads need ``true``)
+     - ``true``
+
+The loads are wired as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Load type
+     - Wiring
+     - Connection
+   * - nfet
+     - diodes
+     - drain and gate on ``vdd``, source on the pair drain, each load in its
+       own isolated p-well tied to its source
+   * - pfet
+     - diodes
+     - each gate on its own drain, sources on ``vdd``, in an n-well on
+       ``vdd``
+   * - pfet
+     - mirror
+     - both gates on drain A, drain B is the output
+
+With isolation the pair sits in an isolated p-well tied to ``tail``. All
+isolated p-wells share one deep n-well, separated by n-well strips 0.84 um
+wide, with an n+ ring on ``vdd``. The nfet loads of each device are split
+over wells so that both centroids lie on the pair's axis (A1 | B1 B2 | A2
+for two segments, with both A wells on ``da``). Without isolation the pair
+body is a p+ ring on ``vss``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Terminal
+     - Net
+   * - ``ga``, ``gb``
+     - gates of A and B
+   * - ``da``, ``db``
+     - drains of A and B, the load outputs
+   * - ``tail``
+     - common source (and the pair's p-well with isolation)
+   * - ``vdd``
+     - supply of the loads and the deep n-well ring
+   * - ``vss``
+     - p+ ring, without isolation only
+
+Demonstration cells
+-------------------
+
+Each demonstration cell has a hand netlist in ``netlist/`` and is signed off
+for DRC, LVS and extraction by ``signoff run signoff/biquad_lpf.toml``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Contents
+     - Ports
+   * - ``transmission_gate_demo``
+     - one switch and one inverter (group sizes in ``design/sizes.tcl``)
+     - A B CK CKB IN OUT VDD VSS
+   * - ``differential_pair_demo``
+     - the buffer configuration (nfet diode loads, isolated) and an nfet pair
+       with a pfet mirror on the substrate
+     - INP1 INN1 OUTP1 OUTN1 TAIL1 INP2 INN2 OUT2 TAIL2 MIR2 VDD VSS
+
+``tests/cases/transmission_gate_params.tcl`` and
+``tests/cases/differential_pair_params.tcl`` call each generator with bad
+parameters and check that each call fails with the parameter named and
+leaves the cell empty.

@@ -1,0 +1,56 @@
+# diobiquad-primitives
+
+A Tcl library of Magic layout generators for SKY130 3.3 V analog design, and
+the filter built from them: `biquad_lpf`, a recycling SC-buffer biquad used
+under a four-phase 25% clock as a 4th-order Butterworth low-pass filter with
+a 10 kHz bandwidth at a 200 kHz sample clock.
+
+Every device is a `sky130_fd_pr__nfet_g5v0d10v5`,
+`sky130_fd_pr__pfet_g5v0d10v5` or `sky130_fd_pr__cap_mim_m3_1` of sky130A.
+
+## Required tools
+
+| Tool | Used for |
+| --- | --- |
+| Magic 8.3 with the sky130A tech files under `$PDK_ROOT` | layouts, extraction |
+| Netgen | LVS |
+| ngspice 45 | benches |
+| KLayout | DRC |
+| tclsh 8.6, python3 with NumPy | measurement scripts, ratio study, tests |
+| `signoff` | sign-off of every check |
+
+`$PDK_ROOT` defaults to `/opt/pdk`.
+
+## Commands
+
+    make         # every layout into build/gds/ and every checked netlist into build/netlist/
+    make test    # the project's tests, then signoff run signoff/biquad_lpf.toml
+
+Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. A last
+line of `SIGNOFF OPEN` means every failing item is listed in
+`signoff/pending` with its reason, which the run prints.
+
+## Library
+
+The package is loaded in Magic with `package require diobiquad` after
+adding `tcl/` to `auto_path`. Each generator takes named parameters,
+checks all of them before drawing, draws into the current edit cell and
+returns a dictionary of its terminals (net, layer and box in um).
+
+| Generator | Draws |
+| --- | --- |
+| `diobiquad::transmission_gate` | an nfet and a pfet g5v0d10v5 of equal size, wired as a switch or an inverter |
+| `diobiquad::differential_pair` | an interdigitated common-centroid nfet pair with a matched load pair (nfet diodes, pfet diodes or pfet mirror), optionally in isolated p-wells |
+
+## Repository
+
+| Folder | Contents |
+| --- | --- |
+| `tcl/diobiquad/` | the generator package |
+| `layout/` | Magic Tcl scripts of every cell; `layout/build.tcl` runs one |
+| `netlist/` | hand SPICE netlists, the sources for LVS |
+| `design/` | `sizes.tcl`, the device sizes that netlists and layouts follow, and the capacitor ratio study |
+| `bench/` | ngspice decks and their Tcl measurement scripts |
+| `signoff/` | `biquad_lpf.toml`, the locked `biquad_lpf.limits.toml` and `pending` |
+| `doc/` | reports and the design review table |
+| `tests/` | `run` (the test driver), `cases/`, `fixtures/`, `faults/`, `misses` |

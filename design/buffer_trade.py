@@ -51,23 +51,27 @@ CORNERS = ("tt", "slow_cold", "fast_hot")
 EXTREMES = ("slow_cold", "fast_hot")
 IBIAS_SCALE = {"tt": 1.0, "slow_cold": 0.8, "fast_hot": 1.2}
 
-# name, knob, pair and load W per segment (um), L (um), tail fingers, cs (pF), corners
+# The first variant is the centre of the trade, and each other one moves
+# a single knob away from it. The point that the netlist and the deck hold
+# is added, or marked, when the runs start.
+# name, pair and load W per segment (um), L (um), tail fingers, cs (pF), corners
 VARIANTS = (
-    ("chosen", None, 0.6, 16.0, 12, 0.5, CORNERS),
-    ("w0p5", "overdrive", 0.5, 16.0, 12, 0.5, EXTREMES),
-    ("w0p7", "overdrive", 0.7, 16.0, 12, 0.5, EXTREMES),
-    ("w1p0", "overdrive", 1.0, 16.0, 12, 0.5, EXTREMES),
-    ("tail10", "tail", 0.6, 16.0, 10, 0.5, EXTREMES),
-    ("tail14", "tail", 0.6, 16.0, 14, 0.5, EXTREMES),
-    ("tail16", "tail", 0.6, 16.0, 16, 0.5, EXTREMES),
-    ("cs0p4", "load", 0.6, 16.0, 12, 0.4, EXTREMES),
-    ("cs0p75", "load", 0.6, 16.0, 12, 0.75, EXTREMES),
-    ("cs1p0", "load", 0.6, 16.0, 12, 1.0, EXTREMES),
+    ("centre", 0.6, 16.0, 12, 0.5, CORNERS),
+    ("w0p5", 0.5, 16.0, 12, 0.5, EXTREMES),
+    ("w0p7", 0.7, 16.0, 12, 0.5, EXTREMES),
+    ("w1p0", 1.0, 16.0, 12, 0.5, EXTREMES),
+    ("tail10", 0.6, 16.0, 10, 0.5, EXTREMES),
+    ("tail14", 0.6, 16.0, 14, 0.5, EXTREMES),
+    ("tail16", 0.6, 16.0, 16, 0.5, EXTREMES),
+    ("cs0p4", 0.6, 16.0, 12, 0.4, EXTREMES),
+    ("cs0p75", 0.6, 16.0, 12, 0.75, EXTREMES),
+    ("cs1p0", 0.6, 16.0, 12, 1.0, EXTREMES),
 )
+FIELDS = ("w", "l", "fingers", "cs")
 KNOBS = (
-    ("overdrive", "Overdrive", "w", "Pair W (µm)"),
-    ("tail", "Tail current", "fingers", "Tail fingers"),
-    ("load", "Load capacitance", "cs", "Cs (pF)"),
+    ("overdrive", "Overdrive", ("w", "l"), "Pair W/L (µm)"),
+    ("tail", "Tail current", ("fingers",), "Tail fingers"),
+    ("load", "Load capacitance", ("cs",), "Cs (pF)"),
 )
 
 
@@ -76,9 +80,45 @@ class TradeError(Exception):
 
 
 def variant(entry):
-    name, knob, w, l, fingers, cs, corners = entry
-    return {"name": name, "knob": knob, "w": w, "l": l, "fingers": fingers, "cs": cs,
-            "corners": corners}
+    name, w, l, fingers, cs, corners = entry
+    return {"name": name, "w": w, "l": l, "fingers": fingers, "cs": cs,
+            "corners": corners, "committed": False}
+
+
+def same_point(one, other):
+    return all(math.isclose(one[field], other[field]) for field in FIELDS)
+
+
+def knob(entry, centre):
+    moved = {field for field in FIELDS if not math.isclose(entry[field], centre[field])}
+    if not moved:
+        return None
+    for name, _, fields, _ in KNOBS:
+        if moved <= set(fields):
+            return name
+    return "several"
+
+
+def committed_point(netlist, deck):
+    sizes = re.findall(r"^X(?:pair|load)_\w+ .* W=(\S+) L=(\S+)\s*$", netlist, re.M)
+    if len(sizes) != 4 * SEGMENTS or len(set(sizes)) != 1:
+        raise TradeError(f"{NETLIST}: the pair and load segments differ or are not "
+                         f"{4 * SEGMENTS}")
+    fingers = len(re.findall(r"^Xtail_\w+ ", netlist, re.M))
+    match = re.search(r"^\.param cs=([0-9.]+)p\s", deck, re.M)
+    if not match:
+        raise TradeError(f"{DECK}: cannot read cs in pF")
+    w, l = (float(value) for value in sizes[0])
+    return {"w": w, "l": l, "fingers": fingers, "cs": float(match.group(1))}
+
+
+def mark_committed(variants, point):
+    for entry in variants:
+        if same_point(entry, point):
+            entry["corners"] = CORNERS
+            entry["committed"] = True
+            return
+    variants.append(dict(point, name="committed", corners=CORNERS, committed=True))
 
 
 def number(value):
@@ -143,9 +183,24 @@ def reference_ua(deck):
     return float(match.group(1))
 
 
-def prepare(folder, entry):
+def snapshot(source):
     for name in COPIED:
-        shutil.copytree(os.path.join(ROOT, name), os.path.join(folder, name))
+        shutil.copytree(os.path.join(ROOT, name), os.path.join(source, name))
+
+
+def mirror_device(netlist):
+    sizes = {}
+    for group in ("reference", "tail"):
+        match = re.search(rf"^X{group}_\w+ .* W=(\S+) L=(\S+)\s*$", netlist, re.M)
+        if not match:
+            raise TradeError(f"{NETLIST}: no X{group}_ device with W and L")
+        sizes[group] = tuple(float(value) for value in match.groups())
+    return sizes
+
+
+def prepare(folder, source, entry):
+    for name in COPIED:
+        shutil.copytree(os.path.join(source, name), os.path.join(folder, name))
     path = os.path.join(folder, NETLIST)
     with open(path) as handle:
         text = handle.read()
@@ -263,13 +318,13 @@ def collect(folder, corner, completed):
     }
 
 
-def simulate(entry, corner, scratch, attempts, keep):
+def simulate(entry, corner, scratch, source, attempts, keep):
     failures = []
     for attempt in range(1, attempts + 1):
         folder = os.path.join(scratch, f"{entry['name']}.{corner}.{attempt}")
         started = time.monotonic()
         try:
-            prepare(folder, entry)
+            prepare(folder, source, entry)
             environment = dict(os.environ, OMP_NUM_THREADS="1")
             completed = subprocess.run(
                 ["signoff", "sim", CONFIG, BENCH, "--schematic", "--corner", corner],
@@ -288,14 +343,14 @@ def simulate(entry, corner, scratch, attempts, keep):
     raise TradeError(f"{entry['name']} at {corner} failed; " + "; ".join(failures))
 
 
-def trade(variants, jobs, attempts, scratch, keep):
+def trade(variants, jobs, attempts, scratch, source, keep):
     runs = [(entry, corner) for entry in variants for corner in entry["corners"]]
     # slow_cold runs are the longest, so they start first
     runs.sort(key=lambda run: run[1] != "slow_cold")
     results = {}
     failures = []
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = {pool.submit(simulate, entry, corner, scratch, attempts, keep): (entry, corner)
+        futures = {pool.submit(simulate, entry, corner, scratch, source, attempts, keep): (entry, corner)
                    for entry, corner in runs}
         for future in concurrent.futures.as_completed(futures):
             entry, corner = futures[future]
@@ -388,7 +443,7 @@ def knob_sentences(variants, results, knob, field, what):
     return " ".join(sentences)
 
 
-def report(variants, results, iref_ua, command):
+def report(variants, results, iref_ua, mirror, command):
     chosen = next(entry for entry in variants if entry["knob"] is None)
     title = "Buffer sizing trade"
     out = [
@@ -408,8 +463,11 @@ def report(variants, results, iref_ua, command):
         "ibias_scale) and the sampling capacitor cs (load capacitance). Everything else is "
         f"held at the chosen point: {SEGMENTS} segments of W = {number(chosen['w'])} µm and "
         f"L = {number(chosen['l'])} µm in the pair and the diode loads, {chosen['fingers']} tail "
-        f"fingers and cs = {number(chosen['cs'])} pF. The other capacitors of the fixture "
-        "follow cs with their ratios.",
+        f"fingers and cs = {number(chosen['cs'])} pF. Each tail finger is W = "
+        f"{number(mirror['tail'][0])} µm, L = {number(mirror['tail'][1])} µm, mirrored from one "
+        f"reference diode of W = {number(mirror['reference'][0])} µm, "
+        f"L = {number(mirror['reference'][1])} µm, as the netlist gives them. The other "
+        "capacitors of the fixture follow cs with their ratios.",
         "",
         "Each run gives the THD of the four buffer passes from bench/buffer_passes.tcl, "
         "their worst, the THD of the held output and the mean supply current. The held output "
@@ -521,16 +579,27 @@ def arguments(argv):
 def main(argv):
     args = arguments(argv)
     variants = [variant(entry) for entry in VARIANTS]
+    scratch = tempfile.mkdtemp(prefix="buffer_trade.")
+    source = os.path.join(scratch, "source")
+
+    # Every run starts from one copy of the project, taken here, so that a
+    # change to the working tree during the runs reaches none of them.
     try:
-        with open(os.path.join(ROOT, DECK)) as handle:
-            iref_ua = reference_ua(handle.read())
+        snapshot(source)
+        with open(os.path.join(source, DECK)) as handle:
+            deck = handle.read()
+        with open(os.path.join(source, NETLIST)) as handle:
+            netlist = handle.read()
+        iref_ua = reference_ua(deck)
+        mirror = mirror_device(netlist)
+        mark_committed(variants, committed_point(netlist, deck))
     except (OSError, TradeError) as error:
         print(f"buffer_trade.py: {error}", file=sys.stderr)
+        shutil.rmtree(scratch, ignore_errors=True)
         return 1
 
-    scratch = tempfile.mkdtemp(prefix="buffer_trade.")
     started = time.monotonic()
-    results, failures = trade(variants, args.jobs, args.attempts, scratch, args.keep)
+    results, failures = trade(variants, args.jobs, args.attempts, scratch, source, args.keep)
     print(f"total = {time.monotonic() - started:.0f} s")
     if failures:
         print(f"buffer_trade.py: {len(failures)} runs failed; copies kept in {scratch}",
@@ -550,7 +619,7 @@ def main(argv):
         command = "python3 design/buffer_trade.py " + shlex.join(argv)
         try:
             with open(args.report, "w") as handle:
-                handle.write(report(variants, results, iref_ua, command))
+                handle.write(report(variants, results, iref_ua, mirror, command))
         except OSError as error:
             print(f"buffer_trade.py: cannot write {args.report}: {error.strerror}",
                   file=sys.stderr)

@@ -94,8 +94,9 @@ fast_hot (``doc/buffer_trade.rst``):
   pass moved from -60.5 dB at 0.5 pF to -63.1 dB at 0.45 pF and -66.1 dB at
   0.4 pF on the extracted cell. The filter's sampling capacitors are 0.4 pF.
 
-The cost of 0.4 pF is kT/C noise. The ratio study's budget gives about
-170 uV input-referred, against the 60 uV stretch row, which would need
+The cost of 0.4 pF is kT/C noise. The ratio study's budget at three units
+of 133 fF per sampling capacitor gives 187 uV input-referred
+(``doc/ratio_study.rst``), against the 60 uV stretch row, which would need
 sampling capacitors of about 3.3 pF and more area than the area row allows
 (``doc/design_review.rst``, finding 9).
 
@@ -118,6 +119,24 @@ the input, and reports the harmonics 2 to 9 of the residual against the
 fitted fundamental. Settling that depends on the previous sample is linear
 and lands on the fundamental, so the harmonics are the pass's own
 distortion. The worst of the four passes is ``thd_db``.
+
+Checks of the figures
+---------------------
+
+The loaded bandwidth was compared once with a hand estimate at tt on the
+schematic (``signoff sim signoff/biquad_lpf.toml buffer --schematic
+--corner tt``, with the devices' operating points printed from the same
+deck). An output node sees the transconductance of its load, 4.21 uS for
+the two segments. It carries 0.4 pF, 34 fF of load gate-source
+capacitance, 9.5 fF of load source-body capacitance and about 5 fF of
+switch junction, 449 fF in all, which gives 1.49 MHz against the simulated
+1.52 MHz. The extracted cell adds about 30 fF of wiring per output and
+measures 1.41 MHz.
+
+The distortion of ``bench/buffer_passes.tcl`` is checked in
+``tests/cases/test_buffer_passes.tcl`` against data with a known third
+harmonic of -60 dB, which it reads within 0.05 dB, and against data that
+is wrong 30 ns after each sampling instant, which it must not read.
 
 Rows
 ----
@@ -226,4 +245,6 @@ of reference at tt, and 2 x 3.34 uA and 0.6 uA at fast_hot, which leaves
 The fault ``tail_current_halved`` (``tests/faults/tail_current_halved.patch``)
 cuts the mirror to 6 segments. The loaded bandwidth then still measures
 0.93 to 1.01 MHz, because small-signal settling follows the square root of
-the current. The row that catches it is ``buffer_thd``.
+the current, while the worst pass falls to -54.3 dB at tt, -38.0 dB at
+slow_cold and -60.1 dB at fast_hot. The fault is entered against
+``buffer_thd``, which catches it in the ``signoff run`` of the CI.

@@ -126,9 +126,9 @@ Cases of the second review
        below the row with the 10 uA supply (``doc/buffer_trade.rst``).
      - major
      - No fix meets the noise row together with the area, supply and THD
-       rows in this architecture. The sampling capacitor stays at 0.5 pF,
-       set by THD and supply. The noise row stays a stretch row that is
-       printed unmet.
+       rows in this architecture. The sampling capacitor is 0.4 pF, set by
+       THD within the supply (187 uV by the same budget). The noise row
+       stays a stretch row that is printed unmet.
      - ``irn_uv`` and ``irn_uv_at_cs_500ff`` of ``design/ratio_study.py``;
        ``tests/cases/test_ratio_study.py`` checks one sampling event against
        kT/C by hand. The study's figures join the sign-off configuration as

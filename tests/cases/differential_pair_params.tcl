@@ -1,41 +1,9 @@
-set failed 0
+source [file join $env(DIOBIQUAD_ROOT) tests cases generator_cases.tcl]
 
-proc report {name ok {detail ""}} {
-    global failed
-    if {$ok} {
-        puts "PASS $name"
-    } else {
-        puts "FAIL $name $detail"
-        incr failed
-    }
-}
-
-# paint, labels, instances and subcells of the edit cell
-proc contents {cell} {
-    select clear
-    box values -4000000 -4000000 4000000 4000000
-    select area
-    set found [what -list]
-    select clear
-    return [list {*}[lrange $found 0 2] [cellname list children $cell]]
-}
-
-proc names_parameter {message parameter} {
-    return [expr {[lsearch -exact [split $message " ,:\""] $parameter] >= 0}]
-}
-
-proc run_cases {} {
-    lappend ::auto_path [file join $::env(DIOBIQUAD_ROOT) tcl]
-    package require diobiquad
-
-    set cell differential_pair_params
-    load $cell -silent
-    box 0 0 0 0
-    set good {-name dp -origin {0 0} -w 1.0 -l 4.0 -fingers 2 -load_type nfet
-        -load_w 1.0 -load_l 4.0 -load_fingers 2 -load_wiring diodes -isolation true}
-    set empty [contents $cell]
-
-    foreach {name change parameter accepted} {
+finish {
+    check_generator diobiquad::differential_pair differential_pair_params \
+        {-name dp -origin {0 0} -w 1.0 -l 4.0 -fingers 2 -load_type nfet
+         -load_w 1.0 -load_l 4.0 -load_fingers 2 -load_wiring diodes -isolation true} {
         odd_fingers         {-fingers 3}          -fingers      {even values from 2 to 8}
         no_fingers          {-fingers 0}          -fingers      {2 to 8}
         ten_fingers         {-fingers 10}         -fingers      {2 to 8}
@@ -51,36 +19,5 @@ proc run_cases {} {
         w_off_grid          {-w 1.0025}           -w            {0.005 um grid}
         w_off_pitch         {-w 1.005}            -w            {multiples of 0.01 um}
         origin_off_grid     {-origin {0 0.001}}   -origin       {0.005 um grid}
-    } {
-        set arguments [dict merge $good $change]
-        if {![catch {diobiquad::differential_pair {*}$arguments} message]} {
-            report $name 0 "no error"
-        } elseif {![names_parameter $message $parameter]} {
-            report $name 0 "error does not name $parameter: $message"
-        } elseif {[string first $accepted $message] < 0} {
-            report $name 0 "error does not give \"$accepted\": $message"
-        } elseif {[contents $cell] ne $empty} {
-            report $name 0 "cell is no longer empty: [contents $cell]"
-        } else {
-            report $name 1
-        }
-    }
-
-    set terminals [diobiquad::differential_pair {*}$good]
-    set drawn [contents $cell]
-    report good_call [expr {[lsort [dict keys $terminals]] eq {da db ga gb tail vdd} \
-        && [lindex $drawn 0] ne {} && [llength [lindex $drawn 2]] == 8}] $drawn
-
-    if {![catch {diobiquad::differential_pair {*}$good} message] \
-            || ![names_parameter $message -name] || [contents $cell] ne $drawn} {
-        report name_taken 0 $message
-    } else {
-        report name_taken 1
-    }
+    } {da db ga gb tail vdd} 1
 }
-
-if {[catch run_cases message]} {
-    puts "FAIL harness $message"
-    incr failed
-}
-exit [expr {$failed > 0}]

@@ -49,16 +49,7 @@ proc run_script {args} {
     return [list $status $figures $output]
 }
 
-set failed 0
-proc check {name condition} {
-    global failed
-    if {$condition} {
-        puts "PASS $name"
-    } else {
-        puts "FAIL $name"
-        set failed 1
-    }
-}
+source [file join [file dirname [info script]] check.tcl]
 
 # phase -> {column level}: columns 1 (Cs2), 3 (Cs3), 4 (hold)
 set clean [dict create 1 {} 2 {} 3 {} 4 {}]

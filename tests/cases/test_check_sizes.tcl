@@ -35,16 +35,7 @@ proc status {netlist sizes} {
     return [catch {exec tclsh $script $netlist $sizes 2>@1}]
 }
 
-set failed 0
-proc check {name condition} {
-    global failed
-    if {$condition} {
-        puts "PASS $name"
-    } else {
-        puts "FAIL $name"
-        set failed 1
-    }
-}
+source [file join [file dirname [info script]] check.tcl]
 
 set sizes [write sizes.tcl $sizes_text]
 check agrees [expr {[status [write good.spice $netlist_text] $sizes] == 0}]

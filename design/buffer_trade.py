@@ -49,11 +49,10 @@ PASS_LABELS = ("B1 in A", "B2 in A", "B1 in B", "B2 in B")
 
 CORNERS = ("tt", "slow_cold", "fast_hot")
 EXTREMES = ("slow_cold", "fast_hot")
-IBIAS_SCALE = {"tt": 1.0, "slow_cold": 0.8, "fast_hot": 1.2}
 
-# The first variant is the centre of the trade, and each other one moves
-# a single knob away from it. The point that the netlist and the deck hold
-# is added, or marked, when the runs start.
+# The first variant is the centre of the trade. A variant that moves more
+# than one knob away from it goes to a table of its own. The point that the
+# netlist and the deck hold is added, or marked, when the runs start.
 # name, pair and load W per segment (um), L (um), tail fingers, cs (pF), corners
 VARIANTS = (
     ("centre", 0.6, 16.0, 12, 0.5, CORNERS),
@@ -66,8 +65,15 @@ VARIANTS = (
     ("cs0p4", 0.6, 16.0, 12, 0.4, EXTREMES),
     ("cs0p75", 0.6, 16.0, 12, 0.75, EXTREMES),
     ("cs1p0", 0.6, 16.0, 12, 1.0, EXTREMES),
+    ("w0p8_cs0p4", 0.8, 16.0, 12, 0.4, EXTREMES),
+    ("w1p0_cs0p4", 1.0, 16.0, 12, 0.4, EXTREMES),
 )
 FIELDS = ("w", "l", "fingers", "cs")
+FIELD_LABELS = {"w": "Pair W (µm)", "l": "L (µm)", "fingers": "Tail fingers", "cs": "Cs (pF)"}
+FIELD_NAMES = {"w": "pair widths of", "l": "lengths of", "fingers": "tail counts of",
+               "cs": "cs of"}
+FIELD_WORDS = {"w": ("W = ", " µm"), "l": ("L = ", " µm"), "fingers": ("", " tail fingers"),
+               "cs": ("cs = ", " pF")}
 KNOBS = (
     ("overdrive", "Overdrive", ("w", "l"), "Pair W/L (µm)"),
     ("tail", "Tail current", ("fingers",), "Tail fingers"),
@@ -388,63 +394,118 @@ def microamperes(value):
     return f"{value:.2f}"
 
 
-def knob_rows(variants, results, field, label):
+def label(entry, fields):
+    text = "/".join(number(entry[field]) for field in fields)
+    marks = [mark for mark, flag in (("centre", entry["name"] == "centre"),
+                                     ("committed", entry["committed"])) if flag]
+    return text + (f" ({', '.join(marks)})" if marks else "")
+
+
+def figure_cells(result):
+    return [decibels(result["thd_db"]), decibels(result["held_thd_db"]),
+            microamperes(result["supply_ua"]), microamperes(result["supply_ua"] + RING_UA)]
+
+
+FIGURE_HEADER = ["Worst pass (dB)", "Held output (dB)", "Supply (µA)", "With ring (µA)"]
+
+
+def members(variants, name):
+    centre = variants[0]
+    fields = next(fields for knob_name, _, fields, _ in KNOBS if knob_name == name)
+    picked = [entry for entry in variants if knob(entry, centre) in (None, name)]
+    return sorted(picked, key=lambda entry: [entry[field] for field in fields]), fields
+
+
+def combined(variants):
+    centre = variants[0]
+    moved = [entry for entry in variants if knob(entry, centre) == "several"]
+    if not moved:
+        return [], ()
+    committed = next(entry for entry in variants if entry["committed"])
+    entries = moved if committed in moved else [committed] + moved
+    fields = tuple(field for field in FIELDS if len({entry[field] for entry in entries}) > 1)
+    return sorted(entries, key=lambda entry: [entry[field] for field in fields]), fields
+
+
+def knob_table(entries, fields, results, heading):
     rows = []
-    members = sorted(variants, key=lambda entry: entry[field])
-    for entry in members:
+    for entry in entries:
         for corner in EXTREMES:
-            result = results[(entry["name"], corner)]
-            value = number(entry[field])
-            if entry["knob"] is None:
-                value += " (chosen)"
-            rows.append([value, corner, decibels(result["thd_db"]),
-                         decibels(result["held_thd_db"]), microamperes(result["supply_ua"]),
-                         microamperes(result["supply_ua"] + RING_UA)])
-    return table([label, "Corner", "Worst pass (dB)", "Held output (dB)", "Supply (µA)",
-                  "With ring (µA)"], rows)
+            rows.append([label(entry, fields), corner]
+                        + figure_cells(results[(entry["name"], corner)]))
+    return table([heading, "Corner"] + FIGURE_HEADER, rows)
 
 
-def trend(values):
-    steps = np.sign(np.diff(values))
+def fixed_words(entry, moved):
+    fixed = [field for field in FIELDS if field not in moved]
+    return listed([f"{FIELD_WORDS[field][0]}{number(entry[field])}{FIELD_WORDS[field][1]}"
+                   for field in fixed])
+
+
+def worst_of(results, entry, key):
+    return max((results[(entry["name"], corner)][key], corner) for corner in entry["corners"])
+
+
+def describe(entry):
+    return (f"W = {number(entry['w'])} µm, L = {number(entry['l'])} µm, "
+            f"{entry['fingers']} tail fingers, cs = {number(entry['cs'])} pF")
+
+
+def against(value, limit, unit):
+    if value <= limit:
+        return f"{abs(limit - value):.1f} {unit} inside"
+    return f"{abs(value - limit):.1f} {unit} outside"
+
+
+def point_sentences(results, entry, title):
+    held, held_corner = worst_of(results, entry, "held_thd_db")
+    passes, pass_corner = worst_of(results, entry, "thd_db")
+    supply, supply_corner = worst_of(results, entry, "supply_ua")
+    total = supply + RING_UA
+    return (f"At the {title} ({describe(entry)}) the held output is at worst "
+            f"{decibels(held)} dB at {held_corner}, {against(held, THD_ROW_DB, 'dB')} the "
+            f"THD row. Its worst pass is {decibels(passes)} dB at {pass_corner}, "
+            f"{against(passes, PASS_BUDGET_DB, 'dB')} the pass budget. With the ring the supply "
+            f"reaches {microamperes(total)} µA at {supply_corner}, "
+            f"{against(total, SUPPLY_ROW_UA, 'µA')} the supply row.")
+
+
+def sweep(results, entries, fields, corner, key):
+    return [(label(entry, fields).split(" ")[0], results[(entry["name"], corner)][key])
+            for entry in entries]
+
+
+def span(points, unit, digits):
+    return (f"from {points[0][1]:.{digits}f} {unit} at {points[0][0]} to "
+            f"{points[-1][1]:.{digits}f} {unit} at {points[-1][0]}")
+
+
+def shape(points):
+    steps = np.sign(np.diff([value for _, value in points]))
     if np.all(steps > 0):
-        return "rises"
+        return "rising throughout"
     if np.all(steps < 0):
-        return "falls"
-    return "is not monotonic"
+        return "falling throughout"
+    best = min(points, key=lambda point: point[1])
+    return f"not monotonic, lowest at {best[0]} with {best[1]:.1f}"
 
 
-def worst(results, names, corners, key):
-    return max(results[(name, corner)][key] for name in names for corner in corners)
-
-
-def meets(results, entry, margin_db=0.0):
-    thd = max(results[(entry["name"], corner)]["held_thd_db"] for corner in entry["corners"])
-    passes = max(results[(entry["name"], corner)]["thd_db"] for corner in entry["corners"])
-    supply = max(results[(entry["name"], corner)]["supply_ua"] for corner in entry["corners"])
-    return (thd <= THD_ROW_DB - margin_db and passes <= PASS_BUDGET_DB
-            and supply + RING_UA <= SUPPLY_ROW_UA)
-
-
-def knob_sentences(variants, results, knob, field, what):
-    members = sorted([entry for entry in variants if entry["knob"] in (None, knob)],
-                     key=lambda entry: entry[field])
+def knob_sentences(results, variants, name, words):
+    entries, fields = members(variants, name)
     sentences = []
     for corner in EXTREMES:
-        held = [results[(entry["name"], corner)]["held_thd_db"] for entry in members]
-        passes = [results[(entry["name"], corner)]["thd_db"] for entry in members]
-        supply = [results[(entry["name"], corner)]["supply_ua"] for entry in members]
-        low, high = members[0], members[-1]
+        held = sweep(results, entries, fields, corner, "held_thd_db")
+        passes = sweep(results, entries, fields, corner, "thd_db")
+        supply = sweep(results, entries, fields, corner, "supply_ua")
         sentences.append(
-            f"At {corner}, raising {what} from {number(low[field])} to {number(high[field])} "
-            f"moves the held-output THD from {decibels(held[0])} to {decibels(held[-1])} dB "
-            f"(it {trend(held)}), the worst pass from {decibels(passes[0])} to "
-            f"{decibels(passes[-1])} dB (it {trend(passes)}) and the supply from "
-            f"{microamperes(supply[0])} to {microamperes(supply[-1])} µA.")
+            f"At {corner}, over {words}, the held output goes {span(held, 'dB', 1)} "
+            f"({shape(held)}), the worst pass {span(passes, 'dB', 1)} ({shape(passes)}) and "
+            f"the supply {span(supply, 'µA', 2)}.")
     return " ".join(sentences)
 
 
 def report(variants, results, iref_ua, mirror, command):
-    chosen = next(entry for entry in variants if entry["knob"] is None)
+    centre = variants[0]
     title = "Buffer sizing trade"
     out = [
         ".. Generated by design/buffer_trade.py with the command",
@@ -456,71 +517,90 @@ def report(variants, results, iref_ua, mirror, command):
         "The open-loop buffers B1 and B2 are sized against the distortion they give in the "
         "switched filter, where the nearly-off side of the pair must settle its node within "
         "one phase. This study runs the switched fixture of bench/buffer_switched.sp on the "
-        "schematic with ideal phases, the kit's switches and ideal capacitors around the two "
-        "buffers, and varies three knobs of netlist/buffer.spice and the deck: the pair and "
-        f"load width at L = {number(chosen['l'])} µm (overdrive), the number of tail fingers "
-        f"(tail current, {number(iref_ua)} µA of reference per finger scaled by the corner's "
-        "ibias_scale) and the sampling capacitor cs (load capacitance). Everything else is "
-        f"held at the chosen point: {SEGMENTS} segments of W = {number(chosen['w'])} µm and "
-        f"L = {number(chosen['l'])} µm in the pair and the diode loads, {chosen['fingers']} tail "
-        f"fingers and cs = {number(chosen['cs'])} pF. Each tail finger is W = "
-        f"{number(mirror['tail'][0])} µm, L = {number(mirror['tail'][1])} µm, mirrored from one "
-        f"reference diode of W = {number(mirror['reference'][0])} µm, "
-        f"L = {number(mirror['reference'][1])} µm, as the netlist gives them. The other "
-        "capacitors of the fixture follow cs with their ratios.",
+        "schematic, with ideal phases, the kit's switches and ideal capacitors around two "
+        "buffers, and moves three knobs one at a time away from a centre point. The knobs "
+        "are the width of the pair and load devices (overdrive), the number of tail fingers "
+        "(tail current) and the sampling capacitor cs (load capacitance).",
         "",
-        "Each run gives the THD of the four buffer passes from bench/buffer_passes.tcl, "
+        f"The centre point has {SEGMENTS} segments of W = {number(centre['w'])} µm and "
+        f"L = {number(centre['l'])} µm in the pair and in the diode loads, "
+        f"{centre['fingers']} tail fingers and cs = {number(centre['cs'])} pF. Each tail finger "
+        f"is W = {number(mirror['tail'][0])} µm, L = {number(mirror['tail'][1])} µm and mirrors "
+        f"one reference diode of W = {number(mirror['reference'][0])} µm, "
+        f"L = {number(mirror['reference'][1])} µm that takes {number(iref_ua)} µA times the "
+        "corner's ibias_scale. The rest of netlist/buffer.spice and of the fixture is held as "
+        "committed, and the other capacitors of the fixture follow cs with their ratios. The "
+        "point that the netlist and the deck hold is marked committed and is run at every "
+        "corner.",
+        "",
+        "Each run gives the THD of the four buffer passes from bench/buffer_passes.tcl and "
         "their worst, the THD of the held output and the mean supply current. The held output "
         f"is sampled once per period {number((GAP + MARGIN) * 1e9)} ns before the end of "
         f"phase 4, {SAMPLES} samples over one period of the 1 kHz tone, and its THD counts "
         "harmonics 2 to 9 against its own fundamental. The supply current is the mean VDD "
-        "current over the saved 1 ms and holds both buffers and both reference currents, but "
-        f"not the clock ring. The column with the ring adds its {number(RING_UA)} µA budget "
-        "at every corner, which is conservative away from 3.6 V.",
+        "current over the saved 1 ms. It holds both buffers and both reference currents but "
+        f"not the clock ring, whose {number(RING_UA)} µA budget at 3.6 V is added in the "
+        "column with the ring at every corner.",
         "",
-        f"The held output is held against the {number(THD_ROW_DB)} dB THD row of the filter, "
-        f"each pass against the {number(PASS_BUDGET_DB)} dB budget of a single pass, and the "
-        f"supply with the ring against the {number(SUPPLY_ROW_UA)} µA supply row. The fixture "
-        "has no extracted parasitics, mismatch or real clock edges.",
+        f"The held output is compared with the {number(THD_ROW_DB)} dB THD row of the filter, "
+        f"the worst pass with the {number(PASS_BUDGET_DB)} dB budget of one pass, and the "
+        f"supply with the ring with the {number(SUPPLY_ROW_UA)} µA supply row. The fixture "
+        "has no extracted parasitics, mismatch or clock ring, and no margin here allows for "
+        "them.",
         "",
-        "Chosen point",
-        "------------",
+        "Points at every corner",
+        "----------------------",
         "",
     ]
     rows = []
-    for corner in chosen["corners"]:
-        result = results[(chosen["name"], corner)]
-        rows.append([corner] + [decibels(value) for value in result["passes"]]
-                    + [decibels(result["thd_db"]), decibels(result["held_thd_db"]),
-                       microamperes(result["supply_ua"])])
-    out += [table(["Corner"] + [f"{label} (dB)" for label in PASS_LABELS]
-                  + ["Worst pass (dB)", "Held output (dB)", "Supply (µA)"], rows), ""]
+    for entry in variants:
+        if tuple(entry["corners"]) != CORNERS:
+            continue
+        for corner in CORNERS:
+            rows.append([label(entry, ("w", "l")), str(entry["fingers"]), number(entry["cs"]),
+                         corner] + figure_cells(results[(entry["name"], corner)]))
+    out += [table(["W/L (µm)", "Fingers", "Cs (pF)", "Corner"] + FIGURE_HEADER, rows), ""]
 
     texts = {
         "overdrive": "The pair and the diode loads change width together, so the loads still "
                      "match the pair. A narrower device runs at a higher overdrive for the "
-                     "same tail.",
-        "tail": "The tail mirror is repeated finger by finger from the one reference diode of "
-                "each buffer, so the reference current is the same in every row.",
+                     "same tail current.",
+        "tail": "The tail mirror is repeated finger by finger from the one reference diode "
+                "of each buffer, so the reference current is the same in every row.",
         "load": "The sampling capacitors Cs1, Cs2 and Cs3 and the hold capacitor take the "
-                "value of cs, and Ci1 to Ci4 follow it with their ratios, so the filter's "
-                "response stays the same and only the load of each pass changes.",
+                "value of cs, and Ci1 to Ci4 follow it with their ratios. The ideal response "
+                "is the same in every row and only the load of each pass changes.",
     }
-    for knob, heading, field, label in KNOBS:
-        members = [entry for entry in variants if entry["knob"] in (None, knob)]
-        out += [heading, "-" * len(heading), "", texts[knob], "",
-                knob_rows(members, results, field, label), ""]
+    for name, heading, fields, column in KNOBS:
+        entries, fields = members(variants, name)
+        out += [heading, "-" * len(heading), "", texts[name], "",
+                knob_table(entries, fields, results, column), ""]
+
+    entries, fields = combined(variants)
+    if entries:
+        heading = "Combined knobs"
+        column = "/".join(FIELD_LABELS[field].split(" (")[0] for field in fields)
+        units = {FIELD_LABELS[field].split(" (")[1].rstrip(")") for field in fields
+                 if " (" in FIELD_LABELS[field]}
+        column += f" ({units.pop()})" if len(units) == 1 else ""
+        out += [heading, "-" * len(heading), "",
+                f"These points move more than one knob from the centre point. They hold "
+                f"{fixed_words(entries[0], fields)}, and the committed point is repeated for "
+                "comparison.", "",
+                knob_table(entries, fields, results, column), ""]
 
     out += ["Passes of every run", "-------------------", ""]
     rows = []
     for entry in variants:
-        for corner in entry["corners"]:
+        for corner in CORNERS:
+            if corner not in entry["corners"]:
+                continue
             result = results[(entry["name"], corner)]
             rows.append([entry["name"], number(entry["w"]), number(entry["l"]),
                          str(entry["fingers"]), number(entry["cs"]), corner]
                         + [decibels(value) for value in result["passes"]])
     out += [table(["Run", "W (µm)", "L (µm)", "Fingers", "Cs (pF)", "Corner"]
-                  + [f"{label} (dB)" for label in PASS_LABELS], rows), ""]
+                  + [f"{name} (dB)" for name in PASS_LABELS], rows), ""]
 
     retried = [f"{name} at {corner}" for (name, corner), result in sorted(results.items())
                if result["attempts"] > 1]
@@ -529,34 +609,109 @@ def report(variants, results, iref_ua, mirror, command):
                 ""]
 
     out += ["Conclusion", "----------", ""]
-    out += conclusion(variants, results, chosen)
+    out += conclusion(variants, results)
     return "\n".join(textwrap.fill(part, 92, break_long_words=False, break_on_hyphens=False)
                      if "\n" not in part and not part.startswith((" ", "..")) else part
                      for part in out) + "\n"
 
 
-def conclusion(variants, results, chosen):
-    names = [chosen["name"]]
-    held = worst(results, names, chosen["corners"], "held_thd_db")
-    passes = worst(results, names, chosen["corners"], "thd_db")
-    supply = results[(chosen["name"], "fast_hot")]["supply_ua"]
-    paragraphs = [
-        f"At the chosen point the held output reaches {decibels(held)} dB at its worst corner "
-        f"against the {number(THD_ROW_DB)} dB row, the worst pass {decibels(passes)} dB against "
-        f"the {number(PASS_BUDGET_DB)} dB budget, and the fast_hot supply is "
-        f"{microamperes(supply)} µA, or {microamperes(supply + RING_UA)} µA with the ring, "
-        f"against {number(SUPPLY_ROW_UA)} µA.",
-        knob_sentences(variants, results, "tail", "fingers", "the tail fingers"),
-        knob_sentences(variants, results, "overdrive", "w", "the pair width (µm)"),
-        knob_sentences(variants, results, "load", "cs", "cs (pF)"),
-    ]
-    both = [entry["name"] for entry in variants if meets(results, entry)]
-    if both:
-        paragraphs.append("These runs meet the THD row, the pass budget and the supply row "
-                          "at every corner they were run at: " + ", ".join(both) + ".")
+def listed(items):
+    items = list(items)
+    return items[0] if len(items) == 1 else ", ".join(items[:-1]) + " and " + items[-1]
+
+
+def worst_held(results, entry):
+    return worst_of(results, entry, "held_thd_db")[0]
+
+
+def worst_pass(results, entry):
+    return worst_of(results, entry, "thd_db")[0]
+
+
+def total_supply(results, entry):
+    return worst_of(results, entry, "supply_ua")[0] + RING_UA
+
+
+def knob_summary(results, entries, fields, lead, unit):
+    values = listed([label(entry, fields).split(" ")[0] for entry in entries])
+    held = listed([decibels(worst_held(results, entry)) for entry in entries])
+    passes = listed([decibels(worst_pass(results, entry)) for entry in entries])
+    supply = listed([microamperes(total_supply(results, entry)) for entry in entries])
+    return (f"{lead} {values}{unit}, the held output at its worse corner is {held} dB, "
+            f"the worst pass {passes} dB and the supply with the ring {supply} µA.")
+
+
+def conclusion(variants, results):
+    centre = variants[0]
+    committed = next(entry for entry in variants if entry["committed"])
+    paragraphs = [point_sentences(results, committed, "committed point")]
+    if committed is not centre:
+        paragraphs.append(point_sentences(results, centre, "centre point"))
+
+    entries, fields = members(variants, "tail")
+    tail = knob_summary(results, entries, fields, "For tail counts of", " fingers")
+    fingers = np.array([entry["fingers"] for entry in entries], dtype=float)
+    supply = np.array([results[(entry["name"], "fast_hot")]["supply_ua"] for entry in entries])
+    slope = np.polyfit(fingers, supply, 1)[0]
+    fits = [str(entry["fingers"]) for entry in entries
+            if results[(entry["name"], "fast_hot")]["supply_ua"] + RING_UA <= SUPPLY_ROW_UA]
+    fitting = (f"only {listed(fits)} fingers keep" if fits else "no count keeps")
+    spare = SUPPLY_ROW_UA - total_supply(results, committed)
+    room = math.floor(spare / slope)
+    paragraphs.append(
+        f"{tail} One more tail finger in each buffer adds about {microamperes(slope)} µA at "
+        f"fast_hot, and of the "
+        f"counts run {fitting} the supply with the ring inside {number(SUPPLY_ROW_UA)} µA. The "
+        f"committed point leaves {microamperes(spare)} µA of the row, "
+        + ("less than one more finger costs." if room < 1 else
+           "room for one more finger." if room == 1 else f"room for {room} more fingers."))
+    paragraphs.append(knob_summary(results, *members(variants, "overdrive"),
+                                   "For pair W/L of", " µm"))
+    paragraphs.append(knob_summary(results, *members(variants, "load"), "For cs of", " pF"))
+    entries, fields = combined(variants)
+    if entries:
+        if len(fields) == 1:
+            words, unit = FIELD_NAMES[fields[0]], FIELD_WORDS[fields[0]][1]
+        else:
+            words, unit = "/".join(FIELD_LABELS[field] for field in fields) + " of", ""
+        paragraphs.append(knob_summary(
+            results, entries, fields, f"With {fixed_words(entries[0], fields)} and {words}",
+            unit))
+
+    gaps = {corner: [results[(entry["name"], corner)]["held_thd_db"]
+                     - results[(entry["name"], corner)]["thd_db"]
+                     for entry in variants if corner in entry["corners"]]
+            for corner in EXTREMES}
+    paragraphs.append(
+        "The held output does not follow the worst pass. Over every run the held output "
+        "less the worst pass is "
+        + " and ".join(f"{min(gaps[corner]):+.1f} to {max(gaps[corner]):+.1f} dB at {corner}"
+                       for corner in EXTREMES)
+        + f", against the {THD_ROW_DB - PASS_BUDGET_DB:+.0f} dB that the pass budget allows "
+        "for four passes that add.")
+
+    both = [entry for entry in variants
+            if worst_held(results, entry) <= THD_ROW_DB
+            and total_supply(results, entry) <= SUPPLY_ROW_UA]
+    budget = [entry for entry in both if worst_pass(results, entry) <= PASS_BUDGET_DB]
+    if budget:
+        best = min(budget, key=lambda entry: worst_held(results, entry))
+        paragraphs.append(
+            f"The runs that meet the THD row, the supply row and the pass budget at every "
+            f"corner they were run at are {listed([entry['name'] for entry in budget])}. "
+            f"The best of them, {best['name']}, keeps "
+            f"{THD_ROW_DB - worst_held(results, best):.1f} dB of THD margin and "
+            f"{microamperes(SUPPLY_ROW_UA - total_supply(results, best))} µA of supply margin.")
+    elif both:
+        best = min(both, key=lambda entry: worst_held(results, entry))
+        paragraphs.append(
+            f"No run keeps every pass within the {number(PASS_BUDGET_DB)} dB budget with the "
+            f"supply inside the row. The best run that meets both rows, {best['name']}, keeps "
+            f"{THD_ROW_DB - worst_held(results, best):.1f} dB of THD margin and "
+            f"{microamperes(SUPPLY_ROW_UA - total_supply(results, best))} µA of supply margin.")
     else:
-        paragraphs.append("No run meets the THD row, the pass budget and the supply row "
-                          "together at every corner it was run at.")
+        paragraphs.append("No run meets the THD row and the supply row together at every "
+                          "corner it was run at.")
     return [part for paragraph in paragraphs for part in (paragraph, "")]
 
 
@@ -597,6 +752,8 @@ def main(argv):
         print(f"buffer_trade.py: {error}", file=sys.stderr)
         shutil.rmtree(scratch, ignore_errors=True)
         return 1
+    committed = next(entry for entry in variants if entry["committed"])
+    print(f"committed point: {committed['name']}, {describe(committed)}", flush=True)
 
     started = time.monotonic()
     results, failures = trade(variants, args.jobs, args.attempts, scratch, source, args.keep)
@@ -610,19 +767,20 @@ def main(argv):
     else:
         shutil.rmtree(scratch, ignore_errors=True)
 
+    outputs = []
     if args.json:
         records = [{"name": name, "corner": corner, **result}
                    for (name, corner), result in sorted(results.items())]
-        with open(args.json, "w") as handle:
-            json.dump(records, handle, indent=1)
+        outputs.append((args.json, json.dumps(records, indent=1) + "\n"))
     if args.report:
         command = "python3 design/buffer_trade.py " + shlex.join(argv)
+        outputs.append((args.report, report(variants, results, iref_ua, mirror, command)))
+    for path, text in outputs:
         try:
-            with open(args.report, "w") as handle:
-                handle.write(report(variants, results, iref_ua, mirror, command))
+            with open(path, "w") as handle:
+                handle.write(text)
         except OSError as error:
-            print(f"buffer_trade.py: cannot write {args.report}: {error.strerror}",
-                  file=sys.stderr)
+            print(f"buffer_trade.py: cannot write {path}: {error.strerror}", file=sys.stderr)
             return 1
     return 0
 

@@ -51,6 +51,6 @@ returns a dictionary of its terminals (net, layer and box in um).
 | `netlist/` | hand SPICE netlists, the sources for LVS |
 | `design/` | `sizes.tcl`, the device sizes that netlists and layouts follow, and the capacitor ratio study |
 | `bench/` | ngspice decks and their Tcl measurement scripts |
-| `signoff/` | `biquad_lpf.toml`, the locked `biquad_lpf.limits.toml` and `pending` |
-| `doc/` | reports and the design review table |
+| `signoff/` | `biquad_lpf.toml` (the sign-off configuration), the locked `biquad_lpf.limits.toml`, `buffer.toml` (the buffer's benches and rows), `crossings.toml` (crossing corners, run outside CI) and `pending` |
+| `doc/` | primitive reference, buffer, ratio study, buffer trade, crossings and the design review table |
 | `tests/` | `run` (the test driver), `cases/`, `fixtures/`, `faults/`, `misses` |

@@ -351,13 +351,11 @@ def simulate(entry, corner, scratch, source, attempts, keep):
 
 def trade(variants, jobs, attempts, scratch, source, keep):
     runs = [(entry, corner) for entry in variants for corner in entry["corners"]]
-    # slow_cold runs are the longest, so they start first
-    runs.sort(key=lambda run: run[1] != "slow_cold")
     results = {}
     failures = []
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = {pool.submit(simulate, entry, corner, scratch, source, attempts, keep): (entry, corner)
-                   for entry, corner in runs}
+        futures = {pool.submit(simulate, entry, corner, scratch, source, attempts, keep):
+                   (entry, corner) for entry, corner in runs}
         for future in concurrent.futures.as_completed(futures):
             entry, corner = futures[future]
             try:
@@ -468,40 +466,6 @@ def point_sentences(results, entry, title):
             f"{against(passes, PASS_BUDGET_DB, 'dB')} the pass budget. With the ring the supply "
             f"reaches {microamperes(total)} µA at {supply_corner}, "
             f"{against(total, SUPPLY_ROW_UA, 'µA')} the supply row.")
-
-
-def sweep(results, entries, fields, corner, key):
-    return [(label(entry, fields).split(" ")[0], results[(entry["name"], corner)][key])
-            for entry in entries]
-
-
-def span(points, unit, digits):
-    return (f"from {points[0][1]:.{digits}f} {unit} at {points[0][0]} to "
-            f"{points[-1][1]:.{digits}f} {unit} at {points[-1][0]}")
-
-
-def shape(points):
-    steps = np.sign(np.diff([value for _, value in points]))
-    if np.all(steps > 0):
-        return "rising throughout"
-    if np.all(steps < 0):
-        return "falling throughout"
-    best = min(points, key=lambda point: point[1])
-    return f"not monotonic, lowest at {best[0]} with {best[1]:.1f}"
-
-
-def knob_sentences(results, variants, name, words):
-    entries, fields = members(variants, name)
-    sentences = []
-    for corner in EXTREMES:
-        held = sweep(results, entries, fields, corner, "held_thd_db")
-        passes = sweep(results, entries, fields, corner, "thd_db")
-        supply = sweep(results, entries, fields, corner, "supply_ua")
-        sentences.append(
-            f"At {corner}, over {words}, the held output goes {span(held, 'dB', 1)} "
-            f"({shape(held)}), the worst pass {span(passes, 'dB', 1)} ({shape(passes)}) and "
-            f"the supply {span(supply, 'µA', 2)}.")
-    return " ".join(sentences)
 
 
 def report(variants, results, iref_ua, mirror, command):

@@ -94,6 +94,15 @@ fast_hot (``doc/buffer_trade.rst``):
   pass moved from -60.5 dB at 0.5 pF to -63.1 dB at 0.45 pF and -66.1 dB at
   0.4 pF on the extracted cell. The filter's sampling capacitors are 0.4 pF.
 
+In the trade's schematic runs the chosen point keeps the held output of
+the fixture at -56.6 dB at fast_hot and the supply with the ring's 1.5 uA
+budget at 9.19 uA, and the held output at fast_hot lies 6 to 10 dB above
+the worst pass, less than the 12 dB the pass budget allows. A pair of
+W = 0.8 um at 0.4 pF reached -58.9 dB at its worse corner in the same runs
+and lowers the gate-source voltage at 125 C, which the crossings need
+(``doc/crossings.rst``). It is the first candidate for the crossing mend
+and is not adopted yet.
+
 The cost of 0.4 pF is kT/C noise. The ratio study's budget at three units
 of 133 fF per sampling capacitor gives 187 uV input-referred
 (``doc/ratio_study.rst``), against the 60 uV stretch row, which would need

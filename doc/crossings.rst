@@ -134,8 +134,10 @@ the budget of -62 dB. At fs_hot the tail of a buffer fed at 1.65 V sits at
 These misses are not mended yet and stand in ``signoff/pending`` under
 ``release:crossings:outside_ci``. A mend has to lower the pair's
 gate-source voltage at 125 C without losing the overdrive that slow_cold
-needs (``doc/buffer.rst``). One candidate is a B2 with a larger W/L than
-B1, which raises the common mode that B1 sees in section B and leaves B2's
+needs (``doc/buffer.rst``). In the trade's schematic runs a pair of W = 0.8 um at
+0.4 pF kept slow_cold at -64.6 dB for the worst pass and improved the held
+output, which makes a wider pair in both buffers the first candidate.
+Another is a B2 with a larger W/L than B1, which raises the common mode that B1 sees in section B and leaves B2's
 own passes, which have margin at slow_cold, as the ones that give up
 overdrive. The filter's THD row, which the budget of -62 dB per pass
 protects, is judged on the filter once it is built.

@@ -77,7 +77,10 @@ differential_pair
 
 An nfet pair interdigitated as A B B A (repeated) in one shared-diffusion
 row, with a matched load pair above it. ``-fingers`` and ``-load_fingers``
-are segments per device.
+are segments per device. With one finger the row is A B, two mirror-image
+devices that share the source column on the pair's axis. The A gates are
+contacted above the row and the B gates below it, with the ``ga`` pad at
+the left end of the row and the ``gb`` pad at the right end.
 
 .. list-table::
    :header-rows: 1
@@ -92,7 +95,7 @@ are segments per device.
      - 0.42 to 20, 0.5 to 20, on a 0.01 um grid
      - required
    * - ``-fingers``
-     - 2 to 8, even
+     - 1, 2, 4, 6 or 8
      - 2
    * - ``-load_type``
      - ``nfet`` or ``pfet``
@@ -101,7 +104,7 @@ are segments per device.
      - as ``-w``, ``-l``
      - required
    * - ``-load_fingers``
-     - 2 to 8, even
+     - 1, 2, 4, 6 or 8
      - 2
    * - ``-load_wiring``
      - ``diodes`` or ``mirror`` (pfet loads only)
@@ -110,7 +113,8 @@ are segments per device.
      - ``true`` or ``false`` (nfet loads need ``true``)
      - ``true``
 
-The loads are wired as follows.
+The loads are wired as follows. The pfet loads share one row, interdigitated
+like the pair (A B B A, or A B for one finger).
 
 .. list-table::
    :header-rows: 1
@@ -134,8 +138,14 @@ With isolation the pair sits in an isolated p-well tied to ``tail``. All
 isolated p-wells share one deep n-well, separated by n-well strips 0.84 um
 wide, with an n+ ring on ``vdd``. The nfet loads of each device are split
 over wells so that both centroids lie on the pair's axis (A1 | B1 B2 | A2
-for two segments, with both A wells on ``da``). Without isolation the pair
-body is a p+ ring on ``vss``.
+for two segments, with both A wells on ``da``). One segment per device gives
+two wells A | B, placed symmetrically about the axis. Without isolation the
+pair body is a p+ ring on ``vss``.
+
+With nfet loads and one or two fingers the A drains lie at the row ends and
+reach the A wells on a metal1 bus between the pair and the load wells,
+which is then the ``da`` terminal. No rail runs along the A gates in that
+case, which keeps the output away from the input.
 
 .. list-table::
    :header-rows: 1

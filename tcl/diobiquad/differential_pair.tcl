@@ -207,12 +207,6 @@ proc diobiquad::pair::render {dx dy prefix} {
     select clear
 }
 
-proc diobiquad::pair::check_even {caller option value} {
-    if {$value % 2 != 0} {
-        error "$caller: parameter -$option is \"$value\", accepted: even values from 2 to 8"
-    }
-}
-
 proc diobiquad::pair::check_pitch {caller option value low high} {
     set steps [expr {$value / 0.01}]
     if {abs($steps - round($steps)) > 1e-6} {
@@ -227,11 +221,11 @@ proc diobiquad::differential_pair {args} {
         {origin point {0 0} {}}
         {w real {} {0.42 20}}
         {l real {} {0.5 20}}
-        {fingers int 2 {2 8}}
+        {fingers enum 2 {1 2 4 6 8}}
         {load_type enum nfet {nfet pfet}}
         {load_w real {} {0.42 20}}
         {load_l real {} {0.5 20}}
-        {load_fingers int 2 {2 8}}
+        {load_fingers enum 2 {1 2 4 6 8}}
         {load_wiring enum diodes {mirror diodes}}
         {isolation bool true {}}
     }
@@ -239,8 +233,6 @@ proc diobiquad::differential_pair {args} {
     dict with p {}
 
     # cross checks
-    diobiquad::pair::check_even $caller fingers $fingers
-    diobiquad::pair::check_even $caller load_fingers $load_fingers
     diobiquad::pair::check_pitch $caller w $w 0.42 20
     diobiquad::pair::check_pitch $caller l $l 0.5 20
     diobiquad::pair::check_pitch $caller load_w $load_w 0.42 20
@@ -263,7 +255,7 @@ proc diobiquad::differential_pair {args} {
     set shapes {}
     set terms [dict create]
 
-    # input pair, A B B A, A gates contacted on top, B gates below
+    # input pair, A B B A or A B, A gates contacted on top, B gates below
     set sides {}
     for {set i 0} {$i < 2 * $fingers} {incr i} {
         lappend sides [expr {($i % 4 == 0 || $i % 4 == 3) ? "top" : "bottom"}]
@@ -297,17 +289,25 @@ proc diobiquad::differential_pair {args} {
         [expr {$last + 0.655}] [expr {$yb + 0.17}]]]
 
     # drains a up to a rail over the A gate bar, drains b on via1, sources down
-    # With two fingers and diode loads the a drains sit at the row ends and
-    # join on the bus to the loads, so no rail is drawn over the A gates,
-    # which keeps the output off the input.
-    set bus_only [expr {$load_type eq "nfet" && $fingers == 2}]
+    # With one or two fingers and diode loads the a drains sit at the row
+    # ends and join on the bus to the loads. No rail is drawn over the A
+    # gates then, which keeps the output off the input.
+    set bus_only [expr {$load_type eq "nfet" && $fingers <= 2}]
+    if {$fingers == 1} {
+        set a_ends [list $first]
+    } else {
+        set a_ends [list $first $last]
+    }
     if {$bus_only} {
         set da_rail [list [expr {$first - 0.115}] [expr {$ya - 0.135}] [expr {$last + 0.115}] [expr {$ya + 0.135}]]
     } else {
         set da_rail [diobiquad::pair::bar_rail [expr {$first - 0.115}] [expr {$last + 0.115}] $ya]
     }
-    set tail_rail [diobiquad::pair::bar_rail [expr {[lindex $px 1] - 0.115}] \
-        [expr {[lindex $px end-1] + 0.115}] $yb]
+    # A single source column gets a rail wide enough for the whole mcon of
+    # the ring rail below it.
+    set tail_half [expr {$fingers == 1 ? 0.15 : 0.115}]
+    set tail_rail [diobiquad::pair::bar_rail [expr {[lindex $px 1] - $tail_half}] \
+        [expr {[lindex $px end-1] + $tail_half}] $yb]
     set db_pair {}
     for {set k 0} {$k <= $count} {incr k} {
         set x [lindex $px $k]
@@ -347,22 +347,29 @@ proc diobiquad::differential_pair {args} {
     if {$load_type eq "nfet"} {
         # Diode loads in wells A | B | A, the middle well holding every B
         # segment and each outer well half of the A segments, so that both
-        # loads have their centroid on the axis of the pair.
+        # loads have their centroid on the axis of the pair. One segment per
+        # device goes into wells A | B, placed symmetrically about the axis.
         set reach [dict get $ring_reach nfet]
         set wells_bottom [expr {$ring_top + $well_gap}]
         set bottom [expr {$wells_bottom + $reach}]
         set wells_top [expr {$bottom + $load_w + $reach}]
-        set outer [expr {$load_fingers / 2}]
-        set wells [list $outer $load_fingers $outer]
-        set span [expr {2 * $well_gap}]
+        if {$load_fingers == 1} {
+            set wells {1 1}
+            set roles {a b}
+        } else {
+            set outer [expr {$load_fingers / 2}]
+            set wells [list $outer $load_fingers $outer]
+            set roles {a b a}
+        }
+        set span [expr {([llength $wells] - 1) * $well_gap}]
         foreach segments $wells {
             set span [expr {$span + $segments * $load_pitch + 2 * $ring_side}]
         }
         set left [expr {-$span / 2.0}]
         set index 0
-        set centres {}
+        set a_centres {}
         set vdd_straps {}
-        foreach segments $wells {
+        foreach segments $wells role $roles {
             set width [expr {$segments * $load_pitch + 2 * $ring_side}]
             set xs [diobiquad::pair::row nfet $load_w $load_l [expr {$left + $width / 2.0}] \
                 $bottom [lrepeat $segments top] ${name}_load[incr index]]
@@ -384,28 +391,32 @@ proc diobiquad::differential_pair {args} {
             }
             lappend pwells [list [expr {$well_left - $pwell_reach}] [expr {$wells_bottom - $pwell_reach}] \
                 [expr {$well_right + $pwell_reach}] [expr {$wells_top + $pwell_reach}]]
-            lappend centres [expr {($x0 + $xn) / 2.0}]
+            if {$role eq "a"} {
+                lappend a_centres [expr {($x0 + $xn) / 2.0}]
+            } else {
+                set b_centre [expr {($x0 + $xn) / 2.0}]
+            }
             set left [expr {$left + $width + $well_gap}]
         }
 
-        # a: pair rail, a bus across the n-well strip, up to both outer wells
+        # a: pair rail, a bus across the n-well strip, up to the A wells
         set bus [expr {$ring_top + $well_gap / 2.0}]
-        lassign $centres a_left b_centre a_right
-        set bus_box [list [expr {min($a_left, $first) - 0.15}] [expr {$bus - 0.15}] \
-            [expr {max($a_right, $last) + 0.15}] [expr {$bus + 0.15}]]
+        set xs [concat $a_ends $a_centres]
+        set bus_box [list [expr {[tcl::mathfunc::min {*}$xs] - 0.15}] [expr {$bus - 0.15}] \
+            [expr {[tcl::mathfunc::max {*}$xs] + 0.15}] [expr {$bus + 0.15}]]
         diobiquad::pair::rect m1 {*}$bus_box
         if {$bus_only} {
             dict set terms da [list ${name}_da m1 $bus_box]
         }
-        foreach x [list $first $last] {
+        foreach x $a_ends {
             diobiquad::pair::strap $x [lindex $da_rail 3] $bus
         }
-        foreach x [list $a_left $a_right] {
+        foreach x $a_centres {
             diobiquad::pair::strap $x $bus $wells_bottom 0.15
         }
 
-        # b: metal2 rail over the well rails, via1 onto the middle well,
-        # wide enough for a via2
+        # b: metal2 rail over the well rails, via1 onto the B well, wide
+        # enough for a via2
         set xs [concat $db_pair [list [expr {$b_centre - 0.27}] [expr {$b_centre + 0.27}]]]
         set db_rail [list [expr {[tcl::mathfunc::min {*}$xs] - 0.13}] [expr {$wells_bottom - 0.15}] \
             [expr {[tcl::mathfunc::max {*}$xs] + 0.13}] [expr {$wells_bottom + 0.15}]]
@@ -433,7 +444,7 @@ proc diobiquad::differential_pair {args} {
             diobiquad::pair::strap $x [expr {$bottom + $load_w}] $vdd_y
         }
     } else {
-        # pfet loads A B B A in an n-well, A gates below on the a rail
+        # pfet loads A B B A or A B in an n-well, A gates below on the a rail
         set reach [dict get $ring_reach pfet]
         set nring_bottom [expr {$ring_top + $ntap_gap}]
         set bottom [expr {$nring_bottom + $reach}]

@@ -29,8 +29,7 @@ proc names_parameter {message parameter} {
 # Then the good call must return the terminals and draw its device cells,
 # and a second call under the same name must fail and draw nothing.
 proc check_generator {generator cell good cases terminals children} {
-    lappend ::auto_path [file join $::env(DIOBIQUAD_ROOT) tcl]
-    package require diobiquad
+    load_package
     load $cell -silent
     box 0 0 0 0
     set empty [contents $cell]
@@ -61,6 +60,36 @@ proc check_generator {generator cell good cases terminals children} {
     } else {
         report name_taken 1
     }
+}
+
+# Each case changes the good parameters; the call must draw into a cell of
+# the case's name, return the terminals and place the given number of
+# device instances.
+proc check_draws {generator good cases} {
+    load_package
+    foreach {name change terminals instances} $cases {
+        load $name -silent
+        box 0 0 0 0
+        set arguments [dict merge $good $change]
+        if {[catch {$generator {*}$arguments} result]} {
+            report $name 0 "error: $result"
+            continue
+        }
+        set paint [lindex [contents $name] 0]
+        set placed [cellname list childinst $name]
+        if {[lsort [dict keys $result]] ne $terminals} {
+            report $name 0 "terminals [lsort [dict keys $result]]"
+        } elseif {$paint eq {} || [llength $placed] != $instances} {
+            report $name 0 "paint {$paint}, instances {$placed}"
+        } else {
+            report $name 1
+        }
+    }
+}
+
+proc load_package {} {
+    lappend ::auto_path [file join $::env(DIOBIQUAD_ROOT) tcl]
+    package require diobiquad
 }
 
 proc finish {script} {

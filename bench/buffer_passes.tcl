@@ -5,16 +5,7 @@ set gap 20e-9
 set margin 5e-9
 set samples 200
 
-if {[llength $argv] > 1} {
-    sampled::fail "usage: buffer_passes.tcl ?DATA?"
-}
-if {[llength $argv] == 1} {
-    set path [lindex $argv 0]
-} elseif {[info exists env(SIGNOFF_DIR)]} {
-    set path [file join $env(SIGNOFF_DIR) buffer_passes.txt]
-} else {
-    sampled::fail "no data file given and SIGNOFF_DIR is not set"
-}
+set path [sampled::data_path $argv buffer_passes.txt]
 
 # columns: B1 input, Cs2, B2 input, Cs3, hold (differential)
 lassign [sampled::read_wrdata $path 5] time columns

@@ -5,6 +5,20 @@ proc sampled::fail {message} {
     exit 1
 }
 
+# the data file named on the command line, else the run folder's
+proc sampled::data_path {argv name} {
+    if {[llength $argv] > 1} {
+        sampled::fail "usage: [file tail $::argv0] ?DATA?"
+    }
+    if {[llength $argv] == 1} {
+        return [lindex $argv 0]
+    }
+    if {[info exists ::env(SIGNOFF_DIR)]} {
+        return [file join $::env(SIGNOFF_DIR) $name]
+    }
+    sampled::fail "no data file given and SIGNOFF_DIR is not set"
+}
+
 # columns of an ngspice wrdata file
 #
 # wrdata writes a scale column before each vector, so a line of n vectors
@@ -138,4 +152,43 @@ proc sampled::thd_db {values k {reference {}}} {
         return -300.0
     }
     return [expr {10.0 * log10($power) - 20.0 * log10($fundamental)}]
+}
+
+# times at which values cross level in one direction (rising or falling),
+# by linear interpolation between the points either side
+proc sampled::crossings {time values level slope} {
+    if {$slope ni {rising falling}} {
+        error "slope must be rising or falling, not \"$slope\""
+    }
+    set result {}
+    set t0 [lindex $time 0]
+    set v0 [lindex $values 0]
+    foreach t1 [lrange $time 1 end] v1 [lrange $values 1 end] {
+        if {$slope eq "rising"} {
+            set crossed [expr {$v0 < $level && $v1 >= $level}]
+        } else {
+            set crossed [expr {$v0 > $level && $v1 <= $level}]
+        }
+        if {$crossed} {
+            lappend result [expr {$t0 + ($t1 - $t0) * ($level - $v0) / ($v1 - $v0)}]
+        }
+        set t0 $t1
+        set v0 $v1
+    }
+    return $result
+}
+
+# magnitude of the discrete-time Fourier transform of a sequence taken
+# once per period, at any frequency
+proc sampled::dtft_magnitude {values period frequency} {
+    set step [expr {2.0 * acos(-1) * $frequency * $period}]
+    set re 0.0
+    set im 0.0
+    set n 0
+    foreach v $values {
+        set re [expr {$re + $v * cos($step * $n)}]
+        set im [expr {$im - $v * sin($step * $n)}]
+        incr n
+    }
+    return [expr {hypot($re, $im)}]
 }

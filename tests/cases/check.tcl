@@ -9,3 +9,16 @@ proc check {name condition} {
         set failed 1
     }
 }
+
+# exit status, name = value figures and output of a measurement script
+proc run_script {args} {
+    global script
+    set status [catch {exec tclsh $script {*}$args 2>@1} output]
+    set figures [dict create]
+    foreach line [split $output \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
+            dict set figures $name $value
+        }
+    }
+    return [list $status $figures $output]
+}

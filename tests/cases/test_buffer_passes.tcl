@@ -37,18 +37,6 @@ proc write_data {path distortion {periods 200} {columns 5} {late 0.7e-9}} {
     close $channel
 }
 
-proc run_script {args} {
-    global script
-    set status [catch {exec tclsh $script {*}$args 2>@1} output]
-    set figures [dict create]
-    foreach line [split $output \n] {
-        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
-            dict set figures $name $value
-        }
-    }
-    return [list $status $figures $output]
-}
-
 source [file join [file dirname [info script]] check.tcl]
 
 # phase -> {column level}: columns 1 (Cs2), 3 (Cs3), 4 (hold)

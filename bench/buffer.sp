@@ -3,10 +3,10 @@
 .param iref={0.25u*ibias_scale}
 .param cs=0.4p
 
-* switch of the fixture, as in the filter
+* switch of the fixture, as in bench/core_fixture.spice
 .subckt fixture_switch A B PH PHB VDD VSS
-Xn A PH B VSS sky130_fd_pr__nfet_g5v0d10v5 W=1.0 L=0.5
-Xp A PHB B VDD sky130_fd_pr__pfet_g5v0d10v5 W=1.0 L=0.5
+Xn A PH B VSS sky130_fd_pr__nfet_g5v0d10v5 W=1.0 L=0.5 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+Xp A PHB B VDD sky130_fd_pr__pfet_g5v0d10v5 W=1.0 L=0.5 AD=0.29 AS=0.29 PD=2.58 PS=2.58
 .ends
 
 VDD VDD 0 {vdd}
@@ -66,6 +66,11 @@ print gain
 
 ac dec 40 1k 1g
 let response = mag(v(dop) - v(don))
+
+* capacitance of one input with the two driven in antiphase, the charge
+* that each input carries between the sections per volt of its own swing
+let input_cap_ff = -imag(i(vdiffp)[0]) / (2 * pi * frequency[0] * 0.5) * 1e15
+print input_cap_ff
 let level = 0.7071 * response[0]
 meas ac bandwidth_hz when response=level fall=1
 let bandwidth_mhz = bandwidth_hz / 1e6

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 import argparse
 import concurrent.futures
-import glob
 import json
 import math
 import os
@@ -19,11 +18,15 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 COPIED = ("signoff", "bench", "netlist", "design")
 CONFIG = "signoff/biquad_lpf.toml"
-BENCH = "buffer_switched"
+BUFFER = "buffer"
+SWITCHED = "buffer_switched"
 DECK = "bench/buffer_switched.sp"
 NETLIST = "netlist/buffer.spice"
+CAPACITORS = "bench/core_capacitors.spice"
+OUT = "build/trade"
 DATA = "buffer_passes.txt"
 RUN_TIMEOUT = 3600
+MAX_JOBS = 3
 
 PERIOD = 5e-6
 GAP = 20e-9
@@ -32,12 +35,14 @@ SAMPLES = 200
 DATA_COLUMNS = 10
 HOLD_COLUMN = 9
 AGREEMENT_DB = 0.05
+ROUNDING_DB = -200.0
 
 THD_ROW_DB = -50.0
-PASS_BUDGET_DB = -62.0
+PASS_BUDGET_DB = -64.0
 SUPPLY_ROW_UA = 10.0
 RING_UA = 1.5
-SEGMENTS = 2
+SAMPLING_PF = 0.4
+BIN_EDGE_UM = 0.75
 
 PASSES = (
     ("b1_section_a", 1, 0, 1),
@@ -46,39 +51,40 @@ PASSES = (
     ("b2_section_b", 4, 2, 4),
 )
 PASS_LABELS = ("B1 in A", "B2 in A", "B1 in B", "B2 in B")
+SIDES = ("pair_a", "pair_b", "load_a", "load_b")
+LOADS = ("cs1", "cs2", "cs3", "hold")
 
 CORNERS = ("tt", "slow_cold", "fast_hot")
 EXTREMES = ("slow_cold", "fast_hot")
 
-# The first variant is the centre of the trade. A variant that moves more
-# than one knob away from it goes to a table of its own. The point that the
-# netlist and the deck hold is added, or marked, when the runs start.
-# name, pair and load W per segment (um), L (um), tail fingers, cs (pF), corners
+# The first variant is the centre of the trade, and the knob of every other
+# one is told from the fields it moves away from the centre. The point that
+# the netlist holds is added, or marked, when the runs start.
+# name, pair and load W (um), L (um), segments, tail fingers
 VARIANTS = (
-    ("centre", 0.6, 16.0, 12, 0.5, CORNERS),
-    ("w0p5", 0.5, 16.0, 12, 0.5, EXTREMES),
-    ("w0p7", 0.7, 16.0, 12, 0.5, EXTREMES),
-    ("w1p0", 1.0, 16.0, 12, 0.5, EXTREMES),
-    ("tail10", 0.6, 16.0, 10, 0.5, EXTREMES),
-    ("tail14", 0.6, 16.0, 14, 0.5, EXTREMES),
-    ("tail16", 0.6, 16.0, 16, 0.5, EXTREMES),
-    ("cs0p4", 0.6, 16.0, 12, 0.4, EXTREMES),
-    ("cs0p75", 0.6, 16.0, 12, 0.75, EXTREMES),
-    ("cs1p0", 0.6, 16.0, 12, 1.0, EXTREMES),
-    ("w0p8_cs0p4", 0.8, 16.0, 12, 0.4, EXTREMES),
-    ("w1p0_cs0p4", 1.0, 16.0, 12, 0.4, EXTREMES),
+    ("centre", 0.8, 10.0, 1, 12),
+    ("area_w0p42", 0.42, 5.25, 1, 12),
+    ("area_w0p6", 0.6, 7.5, 1, 12),
+    ("area_w0p96", 0.96, 12.0, 1, 12),
+    ("length_l8", 0.8, 8.0, 1, 12),
+    ("length_l9", 0.8, 9.0, 1, 12),
+    ("length_l11", 0.8, 11.0, 1, 12),
+    ("length_l12", 0.8, 12.0, 1, 12),
+    ("tail_11", 0.8, 10.0, 1, 11),
+    ("tail_13", 0.8, 10.0, 1, 13),
+    ("tail_14", 0.8, 10.0, 1, 14),
+    ("suggested", 0.42, 5.6, 1, 12),
+    ("previous", 0.6, 16.0, 2, 12),
 )
-FIELDS = ("w", "l", "fingers", "cs")
-FIELD_LABELS = {"w": "Pair W (µm)", "l": "L (µm)", "fingers": "Tail fingers", "cs": "Cs (pF)"}
-FIELD_NAMES = {"w": "pair widths of", "l": "lengths of", "fingers": "tail counts of",
-               "cs": "cs of"}
-FIELD_WORDS = {"w": ("W = ", " µm"), "l": ("L = ", " µm"), "fingers": ("", " tail fingers"),
-               "cs": ("cs = ", " pF")}
+FIELDS = ("w", "l", "segments", "fingers")
 KNOBS = (
-    ("overdrive", "Overdrive", ("w", "l"), "Pair W/L (µm)"),
+    ("area", "Gate area", ("w", "l"), "W/L (µm)"),
+    ("length", "Channel length", ("l",), "L (µm)"),
     ("tail", "Tail current", ("fingers",), "Tail fingers"),
-    ("load", "Load capacitance", ("cs",), "Cs (pF)"),
 )
+COUNTS = {1: "one", 2: "two", 3: "three", 4: "four"}
+REFERENCE_WORDS = {"suggested": "point that the design review suggested",
+                   "previous": "previous design"}
 
 
 class TradeError(Exception):
@@ -86,9 +92,9 @@ class TradeError(Exception):
 
 
 def variant(entry):
-    name, w, l, fingers, cs, corners = entry
-    return {"name": name, "w": w, "l": l, "fingers": fingers, "cs": cs,
-            "corners": corners, "committed": False}
+    name, w, l, segments, fingers = entry
+    return {"name": name, "w": w, "l": l, "segments": segments, "fingers": fingers,
+            "corners": EXTREMES, "committed": False}
 
 
 def same_point(one, other):
@@ -99,23 +105,57 @@ def knob(entry, centre):
     moved = {field for field in FIELDS if not math.isclose(entry[field], centre[field])}
     if not moved:
         return None
-    for name, _, fields, _ in KNOBS:
-        if moved <= set(fields):
-            return name
-    return "several"
+    if moved == {"fingers"}:
+        return "tail"
+    if moved == {"l"}:
+        return "length"
+    if moved == {"w", "l"} and math.isclose(entry["w"] / entry["l"], centre["w"] / centre["l"]):
+        return "area"
+    return "reference"
 
 
-def committed_point(netlist, deck):
-    sizes = re.findall(r"^X(?:pair|load)_\w+ .* W=(\S+) L=(\S+)\s*$", netlist, re.M)
-    if len(sizes) != 4 * SEGMENTS or len(set(sizes)) != 1:
-        raise TradeError(f"{NETLIST}: the pair and load segments differ or are not "
-                         f"{4 * SEGMENTS}")
-    fingers = len(re.findall(r"^Xtail_\w+ ", netlist, re.M))
-    match = re.search(r"^\.param cs=([0-9.]+)p\s", deck, re.M)
-    if not match:
-        raise TradeError(f"{DECK}: cannot read cs in pF")
-    w, l = (float(value) for value in sizes[0])
-    return {"w": w, "l": l, "fingers": fingers, "cs": float(match.group(1))}
+def number(value):
+    return f"{value:g}"
+
+
+def devices(text):
+    found = {}
+    for line in text.split("\n"):
+        match = re.match(r"X(pair|load)_([ab])(\d+) ", line)
+        if not match:
+            continue
+        size = re.search(r"\bW=(\S+) L=(\S+)\s*$", line)
+        if not size:
+            raise TradeError(f"{NETLIST}: no W and L at the end of {line!r}")
+        try:
+            w, l = (float(value) for value in size.groups())
+        except ValueError:
+            raise TradeError(f"{NETLIST}: W and L of {line!r} are not numbers")
+        key = f"{match.group(1)}_{match.group(2)}"
+        found.setdefault(key, []).append((int(match.group(3)), w, l))
+    missing = [key for key in SIDES if key not in found]
+    if missing:
+        raise TradeError(f"{NETLIST}: no X{missing[0]} device")
+    counts = {len(found[key]) for key in SIDES}
+    if len(counts) != 1:
+        raise TradeError(f"{NETLIST}: the pair and load sides have "
+                         f"{', '.join(str(len(found[key])) for key in SIDES)} segments")
+    for key in SIDES:
+        if sorted(index for index, _, _ in found[key]) != list(range(1, len(found[key]) + 1)):
+            raise TradeError(f"{NETLIST}: the X{key} segments are not numbered from 1")
+    return found
+
+
+def committed_point(netlist):
+    found = devices(netlist)
+    sizes = {(w, l) for key in SIDES for _, w, l in found[key]}
+    if len(sizes) != 1:
+        raise TradeError(f"{NETLIST}: the pair and load segments differ in W or L")
+    fingers = len(re.findall(r"^Xtail_\d+ ", netlist, re.M))
+    if not fingers:
+        raise TradeError(f"{NETLIST}: no Xtail_ device")
+    w, l = sizes.pop()
+    return {"w": w, "l": l, "segments": len(found["pair_a"]), "fingers": fingers}
 
 
 def mark_committed(variants, point):
@@ -127,35 +167,39 @@ def mark_committed(variants, point):
     variants.append(dict(point, name="committed", corners=CORNERS, committed=True))
 
 
-def number(value):
-    return f"{value:g}"
-
-
-def edit_netlist(text, w, l, fingers):
-    lines = text.split("\n")
+def edit_netlist(text, w, l, segments, fingers):
+    if segments < 1 or fingers < 1:
+        raise TradeError(f"{segments} segments and {fingers} tail fingers, "
+                         "expected at least one of each")
+    devices(text)
     kept = []
-    resized = 0
-    tail = None
-    for line in lines:
-        if re.match(r"X(pair|load)_\w+ ", line):
-            line, count = re.subn(r"\bW=\S+ L=\S+", f"W={number(w)} L={number(l)}", line)
-            if count != 1:
-                raise TradeError(f"{NETLIST}: no W and L in {line!r}")
-            resized += 1
-        elif re.match(r"Xtail_\d+ ", line):
-            if tail is None:
-                tail = (len(kept), line)
+    inserts = {}
+    for line in text.split("\n"):
+        match = re.match(r"X(pair|load)_([ab])\d+ ", line)
+        if match:
+            key = f"{match.group(1)}_{match.group(2)}"
+            if key not in inserts:
+                resized = re.sub(r"\bW=\S+ L=\S+\s*$", f"W={number(w)} L={number(l)}", line)
+                inserts[key] = (len(kept), [
+                    re.sub(r"^X(pair|load)_([ab])\d+", rf"X\g<1>_\g<2>{index}", resized)
+                    for index in range(1, segments + 1)])
             continue
-        elif re.match(r"\* tail mirror, \d+ to 1$", line):
+        if re.match(r"Xtail_\d+ ", line):
+            if "tail" not in inserts:
+                inserts["tail"] = (len(kept), [re.sub(r"^Xtail_\d+", f"Xtail_{index}", line)
+                                               for index in range(1, fingers + 1)])
+            continue
+        if re.match(r"\* tail mirror, \d+ to 1$", line):
             line = f"* tail mirror, {fingers} to 1"
         kept.append(line)
-    if resized != 4 * SEGMENTS:
-        raise TradeError(f"{NETLIST}: {resized} pair and load segments, expected {4 * SEGMENTS}")
-    if tail is None:
+    if "tail" not in inserts:
         raise TradeError(f"{NETLIST}: no Xtail_ device")
-    at, template = tail
-    kept[at:at] = [re.sub(r"^Xtail_\d+", f"Xtail_{index}", template)
-                   for index in range(1, fingers + 1)]
+
+    # Groups are met in the order of their places, so they go in from the
+    # last one back, which keeps the earlier places and, for groups that
+    # share a place, their order.
+    for at, lines in reversed(list(inserts.values())):
+        kept[at:at] = lines
     return "\n".join(kept)
 
 
@@ -167,10 +211,7 @@ def saved_interval(deck):
     return start, stop
 
 
-def edit_deck(text, cs):
-    text, count = re.subn(r"^\.param cs=\S+", f".param cs={number(cs)}p", text, flags=re.M)
-    if count != 1:
-        raise TradeError(f"{DECK}: {count} lines set cs, expected 1")
+def edit_deck(text):
     start, stop = saved_interval(text)
     measure = (f"meas tran supply avg i(VDD) from={start} to={stop}\n"
                "let supply_ua = -supply * 1e6\n"
@@ -189,11 +230,6 @@ def reference_ua(deck):
     return float(match.group(1))
 
 
-def snapshot(source):
-    for name in COPIED:
-        shutil.copytree(os.path.join(ROOT, name), os.path.join(source, name))
-
-
 def mirror_device(netlist):
     sizes = {}
     for group in ("reference", "tail"):
@@ -204,6 +240,29 @@ def mirror_device(netlist):
     return sizes
 
 
+def sampling_units(capacitors):
+    half = re.search(r"^\.subckt core_capacitors_half\b(.*?)^\.ends", capacitors, re.M | re.S)
+    if not half:
+        raise TradeError(f"{CAPACITORS}: no core_capacitors_half")
+    counts = {}
+    sizes = set()
+    for name in LOADS:
+        units = re.findall(rf"^X{name}_\d+ .* W=(\S+) L=(\S+)\s*$", half.group(1), re.M)
+        if not units:
+            raise TradeError(f"{CAPACITORS}: no units of {name}")
+        counts[name] = len(units)
+        sizes.update(units)
+    if len(sizes) != 1:
+        raise TradeError(f"{CAPACITORS}: the units differ in size")
+    w, l = (float(value) for value in sizes.pop())
+    return counts, w, l
+
+
+def snapshot(source):
+    for name in COPIED:
+        shutil.copytree(os.path.join(ROOT, name), os.path.join(source, name))
+
+
 def prepare(folder, source, entry):
     for name in COPIED:
         shutil.copytree(os.path.join(source, name), os.path.join(folder, name))
@@ -211,12 +270,13 @@ def prepare(folder, source, entry):
     with open(path) as handle:
         text = handle.read()
     with open(path, "w") as handle:
-        handle.write(edit_netlist(text, entry["w"], entry["l"], entry["fingers"]))
+        handle.write(edit_netlist(text, entry["w"], entry["l"], entry["segments"],
+                                  entry["fingers"]))
     path = os.path.join(folder, DECK)
     with open(path) as handle:
         text = handle.read()
     with open(path, "w") as handle:
-        handle.write(edit_deck(text, entry["cs"]))
+        handle.write(edit_deck(text))
 
 
 def amplitudes(values):
@@ -224,11 +284,19 @@ def amplitudes(values):
 
 
 def thd_db(values, reference):
-    harmonics = amplitudes(values)[2:10]
+    power = float(np.sum(amplitudes(values)[2:10] ** 2))
     fundamental = amplitudes(reference)[1]
     if not fundamental > 0:
         raise TradeError("no fundamental in bin 1")
-    return 10.0 * math.log10(float(np.sum(harmonics ** 2))) - 20.0 * math.log10(fundamental)
+    if not power > 0:
+        raise TradeError("no harmonics at all, which no simulation gives")
+    thd = 10.0 * math.log10(power) - 20.0 * math.log10(fundamental)
+
+    # Harmonics at the rounding level of the data mean a clean copy of the
+    # input, not a simulated pass, so they fail instead of passing with room.
+    if thd < ROUNDING_DB:
+        raise TradeError(f"harmonics at {thd:.0f} dB, the rounding level of the data")
+    return thd
 
 
 def read_data(path):
@@ -273,10 +341,10 @@ def pass_thd_db(time, columns, start, phase, source, target):
     return thd_db(y - gain * u - offset, gain * u)
 
 
-def parse_figures(stdout, corner):
+def parse_figures(stdout, bench, corner):
     figures = {}
+    prefix = f"{bench} {corner}: "
     for line in stdout.splitlines():
-        prefix = f"{BENCH} {corner}: "
         if not line.startswith(prefix):
             continue
         for field in line[len(prefix):].split(", "):
@@ -290,37 +358,56 @@ def parse_figures(stdout, corner):
     return figures
 
 
-def collect(folder, corner, completed):
-    row = re.search(r"^row buffer_thd, (met|missed) on the schematic", completed.stdout, re.M)
-    verdict = row.group(1) if row else None
-    if (completed.returncode, verdict) not in ((0, "met"), (1, "missed")):
-        tail = (completed.stdout + completed.stderr).strip().splitlines()[-3:]
-        raise TradeError(f"signoff exit {completed.returncode}: " + " | ".join(tail))
-    figures = parse_figures(completed.stdout, corner)
-    names = ["thd_db", "supply_ua"] + [f"thd_{name}_db" for name, *_ in PASSES]
+def parse_rows(stdout):
+    rows = {}
+    for match in re.finditer(r"^row (\w+), (\w+) on the schematic", stdout, re.M):
+        rows[match.group(1)] = match.group(2)
+    return rows
+
+
+def needed(figures, names, bench):
     missing = [name for name in names if name not in figures]
     if missing:
-        raise TradeError("missing figures: " + ", ".join(missing))
+        raise TradeError(f"{bench}: missing figures: " + ", ".join(missing))
     if not all(math.isfinite(figures[name]) for name in names):
-        raise TradeError("a figure is not finite")
+        raise TradeError(f"{bench}: a figure is not finite")
 
-    paths = glob.glob(os.path.join(folder, "build", "signoff", "*", "spec", BENCH, corner, DATA))
-    if len(paths) != 1:
-        raise TradeError(f"{len(paths)} copies of {DATA} for {corner}, expected 1")
-    time, columns, start = read_data(paths[0])
+
+def collect(folder, corner, completed):
+    rows = parse_rows(completed.stdout)
+    odd = sorted(name for name, verdict in rows.items() if verdict not in ("met", "missed"))
+    if "buffer_thd" not in rows or odd:
+        tail = (completed.stdout + completed.stderr).strip().splitlines()[-3:]
+        raise TradeError(f"signoff exit {completed.returncode}: " + " | ".join(tail))
+    missed = sorted(name for name, verdict in rows.items() if verdict == "missed")
+    if completed.returncode != (1 if missed else 0):
+        raise TradeError(f"signoff exit {completed.returncode} with "
+                         f"{len(missed)} rows missed")
+
+    switched = parse_figures(completed.stdout, SWITCHED, corner)
+    needed(switched, ["thd_db", "supply_ua"] + [f"thd_{name}_db" for name, *_ in PASSES],
+           SWITCHED)
+    buffer = parse_figures(completed.stdout, BUFFER, corner)
+    needed(buffer, ["input_cap_ff", "out_cm_v"], BUFFER)
+
+    path = os.path.join(folder, OUT, "spec", SWITCHED, corner, DATA)
+    time, columns, start = read_data(path)
 
     # The passes are measured again from the same file, so the sampling of
     # the held output is the post script's own.
     for name, phase, source, target in PASSES:
         again = pass_thd_db(time, columns, start, phase, source, target)
-        if abs(again - figures[f"thd_{name}_db"]) > AGREEMENT_DB:
-            raise TradeError(f"thd_{name}_db is {figures[f'thd_{name}_db']} from the post script "
-                             f"and {again:.2f} from {DATA}")
+        if abs(again - switched[f"thd_{name}_db"]) > AGREEMENT_DB:
+            raise TradeError(f"thd_{name}_db is {switched[f'thd_{name}_db']} from the post "
+                             f"script and {again:.2f} from {DATA}")
     return {
-        "thd_db": figures["thd_db"],
-        "passes": [figures[f"thd_{name}_db"] for name, *_ in PASSES],
+        "thd_db": switched["thd_db"],
+        "passes": [switched[f"thd_{name}_db"] for name, *_ in PASSES],
         "held_thd_db": held_thd_db(time, columns, start),
-        "supply_ua": figures["supply_ua"],
+        "supply_ua": switched["supply_ua"],
+        "input_cap_ff": buffer["input_cap_ff"],
+        "out_cm_v": buffer["out_cm_v"],
+        "missed": missed,
     }
 
 
@@ -329,11 +416,15 @@ def simulate(entry, corner, scratch, source, attempts, keep):
     for attempt in range(1, attempts + 1):
         folder = os.path.join(scratch, f"{entry['name']}.{corner}.{attempt}")
         started = time.monotonic()
+
+        # One core and no mismatch samples, so each run is one ngspice at a
+        # time and --jobs bounds the simulations on the machine.
         try:
             prepare(folder, source, entry)
             environment = dict(os.environ, OMP_NUM_THREADS="1")
             completed = subprocess.run(
-                ["signoff", "sim", CONFIG, BENCH, "--schematic", "--corner", corner],
+                ["signoff", "sim", CONFIG, BUFFER, SWITCHED, "--schematic", "--corner", corner,
+                 "--samples", "0", "-j", "1", "--out", OUT],
                 cwd=folder, env=environment, capture_output=True, text=True,
                 timeout=RUN_TIMEOUT)
             result = collect(folder, corner, completed)
@@ -368,7 +459,9 @@ def trade(variants, jobs, attempts, scratch, source, keep):
             retried = f", after {result['attempts'] - 1} failed" if result["attempts"] > 1 else ""
             print(f"{entry['name']} {corner}: thd_db = {result['thd_db']:.2f}, "
                   f"held_thd_db = {result['held_thd_db']:.2f}, "
-                  f"supply_ua = {result['supply_ua']:.3f} "
+                  f"supply_ua = {result['supply_ua']:.3f}, "
+                  f"input_cap_ff = {result['input_cap_ff']:.2f}, "
+                  f"out_cm_v = {result['out_cm_v']:.3f} "
                   f"({result['seconds']:.0f} s{retried})", flush=True)
     return results, failures
 
@@ -392,6 +485,27 @@ def microamperes(value):
     return f"{value:.2f}"
 
 
+def femtofarads(value):
+    return f"{value:.1f}"
+
+
+def milliseconds(text):
+    scales = {"": 1e3, "m": 1.0, "u": 1e-3, "n": 1e-6}
+    match = re.fullmatch(r"([0-9.]+(?:e-?\d+)?)(m|u|n)?s?", text.lower())
+    if not match:
+        raise TradeError(f"{DECK}: cannot read the time {text!r}")
+    return number(float(match.group(1)) * scales[match.group(2) or ""])
+
+
+def share(capacitance_ff):
+    return f"{100.0 * capacitance_ff / (SAMPLING_PF * 1000.0):.1f}%"
+
+
+def device(entry):
+    size = f"{number(entry['w'])}/{number(entry['l'])}"
+    return size if entry["segments"] == 1 else f"{entry['segments']} × {size}"
+
+
 def label(entry, fields):
     text = "/".join(number(entry[field]) for field in fields)
     marks = [mark for mark, flag in (("centre", entry["name"] == "centre"),
@@ -401,10 +515,12 @@ def label(entry, fields):
 
 def figure_cells(result):
     return [decibels(result["thd_db"]), decibels(result["held_thd_db"]),
-            microamperes(result["supply_ua"]), microamperes(result["supply_ua"] + RING_UA)]
+            microamperes(result["supply_ua"]), microamperes(result["supply_ua"] + RING_UA),
+            femtofarads(result["input_cap_ff"]), f"{result['out_cm_v']:.3f}"]
 
 
-FIGURE_HEADER = ["Worst pass (dB)", "Held output (dB)", "Supply (µA)", "With ring (µA)"]
+FIGURE_HEADER = ["Worst pass (dB)", "Held output (dB)", "Supply (µA)", "With ring (µA)",
+                 "Input C (fF)", "Output CM (V)"]
 
 
 def members(variants, name):
@@ -414,15 +530,10 @@ def members(variants, name):
     return sorted(picked, key=lambda entry: [entry[field] for field in fields]), fields
 
 
-def combined(variants):
+def references(variants):
     centre = variants[0]
-    moved = [entry for entry in variants if knob(entry, centre) == "several"]
-    if not moved:
-        return [], ()
-    committed = next(entry for entry in variants if entry["committed"])
-    entries = moved if committed in moved else [committed] + moved
-    fields = tuple(field for field in FIELDS if len({entry[field] for entry in entries}) > 1)
-    return sorted(entries, key=lambda entry: [entry[field] for field in fields]), fields
+    return [entry for entry in variants
+            if knob(entry, centre) == "reference" and not entry["committed"]]
 
 
 def knob_table(entries, fields, results, heading):
@@ -434,19 +545,18 @@ def knob_table(entries, fields, results, heading):
     return table([heading, "Corner"] + FIGURE_HEADER, rows)
 
 
-def fixed_words(entry, moved):
-    fixed = [field for field in FIELDS if field not in moved]
-    return listed([f"{FIELD_WORDS[field][0]}{number(entry[field])}{FIELD_WORDS[field][1]}"
-                   for field in fixed])
-
-
 def worst_of(results, entry, key):
     return max((results[(entry["name"], corner)][key], corner) for corner in entry["corners"])
 
 
+def segments_words(entry):
+    count = COUNTS.get(entry["segments"], str(entry["segments"]))
+    return f"{count} segment{'s' if entry['segments'] > 1 else ''}"
+
+
 def describe(entry):
-    return (f"W = {number(entry['w'])} µm, L = {number(entry['l'])} µm, "
-            f"{entry['fingers']} tail fingers, cs = {number(entry['cs'])} pF")
+    return (f"{segments_words(entry)} of W = {number(entry['w'])} µm and "
+            f"L = {number(entry['l'])} µm, {entry['fingers']} tail fingers")
 
 
 def against(value, limit, unit):
@@ -459,124 +569,23 @@ def point_sentences(results, entry, title):
     held, held_corner = worst_of(results, entry, "held_thd_db")
     passes, pass_corner = worst_of(results, entry, "thd_db")
     supply, supply_corner = worst_of(results, entry, "supply_ua")
+    capacitance, capacitance_corner = worst_of(results, entry, "input_cap_ff")
     total = supply + RING_UA
-    return (f"At the {title} ({describe(entry)}) the held output is at worst "
+    text = (f"For the {title} ({describe(entry)}) the held output is at worst "
             f"{decibels(held)} dB at {held_corner}, {against(held, THD_ROW_DB, 'dB')} the "
             f"THD row. Its worst pass is {decibels(passes)} dB at {pass_corner}, "
             f"{against(passes, PASS_BUDGET_DB, 'dB')} the pass budget. With the ring the supply "
             f"reaches {microamperes(total)} µA at {supply_corner}, "
-            f"{against(total, SUPPLY_ROW_UA, 'µA')} the supply row.")
-
-
-def report(variants, results, iref_ua, mirror, command):
-    centre = variants[0]
-    title = "Buffer sizing trade"
-    out = [
-        ".. Generated by design/buffer_trade.py with the command",
-        f"   {command}",
-        "",
-        title,
-        "=" * len(title),
-        "",
-        "The open-loop buffers B1 and B2 are sized against the distortion they give in the "
-        "switched filter, where the nearly-off side of the pair must settle its node within "
-        "one phase. This study runs the switched fixture of bench/buffer_switched.sp on the "
-        "schematic, with ideal phases, the kit's switches and ideal capacitors around two "
-        "buffers, and moves three knobs one at a time away from a centre point. The knobs "
-        "are the width of the pair and load devices (overdrive), the number of tail fingers "
-        "(tail current) and the sampling capacitor cs (load capacitance).",
-        "",
-        f"The centre point has {SEGMENTS} segments of W = {number(centre['w'])} µm and "
-        f"L = {number(centre['l'])} µm in the pair and in the diode loads, "
-        f"{centre['fingers']} tail fingers and cs = {number(centre['cs'])} pF. Each tail finger "
-        f"is W = {number(mirror['tail'][0])} µm, L = {number(mirror['tail'][1])} µm and mirrors "
-        f"one reference diode of W = {number(mirror['reference'][0])} µm, "
-        f"L = {number(mirror['reference'][1])} µm that takes {number(iref_ua)} µA times the "
-        "corner's ibias_scale. The rest of netlist/buffer.spice and of the fixture is held as "
-        "committed, and the other capacitors of the fixture follow cs with their ratios. The "
-        "point that the netlist and the deck hold is marked committed and is run at every "
-        "corner.",
-        "",
-        "Each run gives the THD of the four buffer passes from bench/buffer_passes.tcl and "
-        "their worst, the THD of the held output and the mean supply current. The held output "
-        f"is sampled once per period {number((GAP + MARGIN) * 1e9)} ns before the end of "
-        f"phase 4, {SAMPLES} samples over one period of the 1 kHz tone, and its THD counts "
-        "harmonics 2 to 9 against its own fundamental. The supply current is the mean VDD "
-        "current over the saved 1 ms. It holds both buffers and both reference currents but "
-        f"not the clock ring, whose {number(RING_UA)} µA budget at 3.6 V is added in the "
-        "column with the ring at every corner.",
-        "",
-        f"The held output is compared with the {number(THD_ROW_DB)} dB THD row of the filter, "
-        f"the worst pass with the {number(PASS_BUDGET_DB)} dB budget of one pass, and the "
-        f"supply with the ring with the {number(SUPPLY_ROW_UA)} µA supply row. The fixture "
-        "has no extracted parasitics, mismatch or clock ring, and no margin here allows for "
-        "them.",
-        "",
-        "Points at every corner",
-        "----------------------",
-        "",
-    ]
-    rows = []
-    for entry in variants:
-        if tuple(entry["corners"]) != CORNERS:
-            continue
-        for corner in CORNERS:
-            rows.append([label(entry, ("w", "l")), str(entry["fingers"]), number(entry["cs"]),
-                         corner] + figure_cells(results[(entry["name"], corner)]))
-    out += [table(["W/L (µm)", "Fingers", "Cs (pF)", "Corner"] + FIGURE_HEADER, rows), ""]
-
-    texts = {
-        "overdrive": "The pair and the diode loads change width together, so the loads still "
-                     "match the pair. A narrower device runs at a higher overdrive for the "
-                     "same tail current.",
-        "tail": "The tail mirror is repeated finger by finger from the one reference diode "
-                "of each buffer, so the reference current is the same in every row.",
-        "load": "The sampling capacitors Cs1, Cs2 and Cs3 and the hold capacitor take the "
-                "value of cs, and Ci1 to Ci4 follow it with their ratios. The ideal response "
-                "is the same in every row and only the load of each pass changes.",
-    }
-    for name, heading, fields, column in KNOBS:
-        entries, fields = members(variants, name)
-        out += [heading, "-" * len(heading), "", texts[name], "",
-                knob_table(entries, fields, results, column), ""]
-
-    entries, fields = combined(variants)
-    if entries:
-        heading = "Combined knobs"
-        column = "/".join(FIELD_LABELS[field].split(" (")[0] for field in fields)
-        units = {FIELD_LABELS[field].split(" (")[1].rstrip(")") for field in fields
-                 if " (" in FIELD_LABELS[field]}
-        column += f" ({units.pop()})" if len(units) == 1 else ""
-        out += [heading, "-" * len(heading), "",
-                f"These points move more than one knob from the centre point. They hold "
-                f"{fixed_words(entries[0], fields)}, and the committed point is repeated for "
-                "comparison.", "",
-                knob_table(entries, fields, results, column), ""]
-
-    out += ["Passes of every run", "-------------------", ""]
-    rows = []
-    for entry in variants:
-        for corner in CORNERS:
-            if corner not in entry["corners"]:
-                continue
-            result = results[(entry["name"], corner)]
-            rows.append([entry["name"], number(entry["w"]), number(entry["l"]),
-                         str(entry["fingers"]), number(entry["cs"]), corner]
-                        + [decibels(value) for value in result["passes"]])
-    out += [table(["Run", "W (µm)", "L (µm)", "Fingers", "Cs (pF)", "Corner"]
-                  + [f"{name} (dB)" for name in PASS_LABELS], rows), ""]
-
-    retried = [f"{name} at {corner}" for (name, corner), result in sorted(results.items())
-               if result["attempts"] > 1]
-    if retried:
-        out += ["These runs failed once and passed when repeated: " + ", ".join(retried) + ".",
-                ""]
-
-    out += ["Conclusion", "----------", ""]
-    out += conclusion(variants, results)
-    return "\n".join(textwrap.fill(part, 92, break_long_words=False, break_on_hyphens=False)
-                     if "\n" not in part and not part.startswith((" ", "..")) else part
-                     for part in out) + "\n"
+            f"{against(total, SUPPLY_ROW_UA, 'µA')} the supply row. ")
+    if "tt" in entry["corners"]:
+        typical = results[(entry["name"], "tt")]["input_cap_ff"]
+        text += (f"Each input carries {femtofarads(typical)} fF at tt, {share(typical)} of a "
+                 f"{number(SAMPLING_PF)} pF Cs, and at most {femtofarads(capacitance)} fF "
+                 f"({share(capacitance)}) at {capacitance_corner}.")
+    else:
+        text += (f"Each input carries at most {femtofarads(capacitance)} fF at "
+                 f"{capacitance_corner}, {share(capacitance)} of a {number(SAMPLING_PF)} pF Cs.")
+    return text
 
 
 def listed(items):
@@ -596,108 +605,337 @@ def total_supply(results, entry):
     return worst_of(results, entry, "supply_ua")[0] + RING_UA
 
 
+def largest_capacitance(results, entry):
+    return worst_of(results, entry, "input_cap_ff")[0]
+
+
 def knob_summary(results, entries, fields, lead, unit):
     values = listed([label(entry, fields).split(" ")[0] for entry in entries])
     held = listed([decibels(worst_held(results, entry)) for entry in entries])
     passes = listed([decibels(worst_pass(results, entry)) for entry in entries])
     supply = listed([microamperes(total_supply(results, entry)) for entry in entries])
+    capacitance = listed([femtofarads(largest_capacitance(results, entry))
+                          for entry in entries])
     return (f"{lead} {values}{unit}, the held output at its worse corner is {held} dB, "
-            f"the worst pass {passes} dB and the supply with the ring {supply} µA.")
+            f"the worst pass {passes} dB, the supply with the ring {supply} µA and the "
+            f"input capacitance at its larger corner {capacitance} fF.")
 
 
-def conclusion(variants, results):
-    centre = variants[0]
-    committed = next(entry for entry in variants if entry["committed"])
-    paragraphs = [point_sentences(results, committed, "committed point")]
-    if committed is not centre:
-        paragraphs.append(point_sentences(results, centre, "centre point"))
-
+def tail_paragraph(variants, results, committed):
     entries, fields = members(variants, "tail")
-    tail = knob_summary(results, entries, fields, "For tail counts of", " fingers")
+    text = knob_summary(results, entries, fields, "For tail counts of", " fingers")
     fingers = np.array([entry["fingers"] for entry in entries], dtype=float)
     supply = np.array([results[(entry["name"], "fast_hot")]["supply_ua"] for entry in entries])
     slope = np.polyfit(fingers, supply, 1)[0]
     fits = [str(entry["fingers"]) for entry in entries
             if results[(entry["name"], "fast_hot")]["supply_ua"] + RING_UA <= SUPPLY_ROW_UA]
-    fitting = (f"only {listed(fits)} fingers keep" if fits else "no count keeps")
+    if len(fits) == len(entries):
+        fitting = "every count run keeps"
+    elif fits:
+        fitting = f"of the counts run only {listed(fits)} fingers keep"
+    else:
+        fitting = "no count run keeps"
     spare = SUPPLY_ROW_UA - total_supply(results, committed)
-    room = math.floor(spare / slope)
-    paragraphs.append(
-        f"{tail} One more tail finger in each buffer adds about {microamperes(slope)} µA at "
-        f"fast_hot, and of the "
-        f"counts run {fitting} the supply with the ring inside {number(SUPPLY_ROW_UA)} µA. The "
-        f"committed point leaves {microamperes(spare)} µA of the row, "
-        + ("less than one more finger costs." if room < 1 else
-           "room for one more finger." if room == 1 else f"room for {room} more fingers."))
-    paragraphs.append(knob_summary(results, *members(variants, "overdrive"),
-                                   "For pair W/L of", " µm"))
-    paragraphs.append(knob_summary(results, *members(variants, "load"), "For cs of", " pF"))
-    entries, fields = combined(variants)
-    if entries:
-        if len(fields) == 1:
-            words, unit = FIELD_NAMES[fields[0]], FIELD_WORDS[fields[0]][1]
-        else:
-            words, unit = "/".join(FIELD_LABELS[field] for field in fields) + " of", ""
-        paragraphs.append(knob_summary(
-            results, entries, fields, f"With {fixed_words(entries[0], fields)} and {words}",
-            unit))
+    if spare < 0:
+        left = f"is {microamperes(-spare)} µA over the row."
+    else:
+        room = math.floor(spare / slope) if slope > 0 else 0
+        left = (f"leaves {microamperes(spare)} µA of the row, "
+                + ("less than one more finger costs." if room < 1 else
+                   "room for one more finger." if room == 1 else
+                   f"room for {room} more fingers."))
+    return (f"{text} One more tail finger in each buffer adds about {microamperes(slope)} µA "
+            f"at fast_hot, and {fitting} the supply with the ring inside "
+            f"{number(SUPPLY_ROW_UA)} µA. The committed point {left}")
 
+
+def bin_paragraph(variants, results):
+    fingers = variants[0]["fingers"]
+    single = [entry for entry in variants
+              if entry["segments"] == 1 and entry["fingers"] == fingers]
+    narrow = [entry for entry in single if entry["w"] < BIN_EDGE_UM]
+    wide = [entry for entry in single if entry["w"] >= BIN_EDGE_UM]
+    if not narrow or not wide:
+        return None
+
+    def spread(entries):
+        values = [results[(entry["name"], "fast_hot")]["thd_db"] for entry in entries]
+        inside = sum(1 for value in values if value <= PASS_BUDGET_DB)
+        sizes = listed(dict.fromkeys(device(entry) for entry in entries))
+        count = (f"{inside} of these {len(values)} runs" if inside
+                 else f"none of these {len(values)}")
+        return (f"({sizes}) the worst pass at fast_hot is {decibels(max(values))} to "
+                f"{decibels(min(values))} dB, and {count} "
+                f"{'meet' if inside > 1 else 'meets'} the pass budget there")
+
+    return (f"W = {number(BIN_EDGE_UM)} µm is a bin edge of the kit's nfet_g5v0d10v5 model. "
+            f"For the one-segment points at {fingers} tail fingers with W below "
+            f"{number(BIN_EDGE_UM)} µm {spread(narrow)}. For those at {number(BIN_EDGE_UM)} µm "
+            f"and above {spread(wide)}. The points on the two sides of the edge also differ "
+            "in L, so the runs show the difference but do not separate the bin from the size.")
+
+
+def gap_paragraph(variants, results):
     gaps = {corner: [results[(entry["name"], corner)]["held_thd_db"]
                      - results[(entry["name"], corner)]["thd_db"]
                      for entry in variants if corner in entry["corners"]]
             for corner in EXTREMES}
-    paragraphs.append(
-        "The held output does not follow the worst pass. Over every run the held output "
-        "less the worst pass is "
-        + " and ".join(f"{min(gaps[corner]):+.1f} to {max(gaps[corner]):+.1f} dB at {corner}"
-                       for corner in EXTREMES)
-        + f", against the {THD_ROW_DB - PASS_BUDGET_DB:+.0f} dB that the pass budget allows "
-        "for four passes that add.")
+    return ("Over every run the held output less the worst pass is "
+            + " and ".join(f"{min(gaps[corner]):+.1f} to {max(gaps[corner]):+.1f} dB at {corner}"
+                           for corner in EXTREMES)
+            + f", against the {20.0 * math.log10(len(PASSES)):.0f} dB by which "
+            f"{COUNTS[len(PASSES)]} equal passes add in phase.")
 
+
+def verdict_paragraph(variants, results, committed):
     both = [entry for entry in variants
             if worst_held(results, entry) <= THD_ROW_DB
             and total_supply(results, entry) <= SUPPLY_ROW_UA]
     budget = [entry for entry in both if worst_pass(results, entry) <= PASS_BUDGET_DB]
-    if budget:
-        best = min(budget, key=lambda entry: worst_held(results, entry))
-        paragraphs.append(
-            f"The runs that meet the THD row, the supply row and the pass budget at every "
-            f"corner they were run at are {listed([entry['name'] for entry in budget])}. "
-            f"The best of them, {best['name']}, keeps "
-            f"{THD_ROW_DB - worst_held(results, best):.1f} dB of THD margin and "
-            f"{microamperes(SUPPLY_ROW_UA - total_supply(results, best))} µA of supply margin.")
-    elif both:
-        best = min(both, key=lambda entry: worst_held(results, entry))
-        paragraphs.append(
-            f"No run keeps every pass within the {number(PASS_BUDGET_DB)} dB budget with the "
-            f"supply inside the row. The best run that meets both rows, {best['name']}, keeps "
-            f"{THD_ROW_DB - worst_held(results, best):.1f} dB of THD margin and "
-            f"{microamperes(SUPPLY_ROW_UA - total_supply(results, best))} µA of supply margin.")
+    short = [entry for entry in both if entry not in budget]
+    if not both:
+        return ("No run meets the THD row and the supply row together at every corner it was "
+                "run at.")
+    text = ""
+    if len(budget) == 1:
+        text += (f"The only run that meets the THD row, the supply row and the pass budget "
+                 f"together at every corner it was run at is {budget[0]['name']}. ")
+    elif budget:
+        best = min(budget, key=lambda entry: worst_pass(results, entry))
+        smallest = min(budget, key=lambda entry: largest_capacitance(results, entry))
+        text += (f"The runs that meet the THD row, the supply row and the pass budget together "
+                 f"at every corner they were run at are "
+                 f"{listed([entry['name'] for entry in budget])}. Of them {best['name']} has "
+                 f"the lowest worst pass, {decibels(worst_pass(results, best))} dB, and "
+                 f"{smallest['name']} the smallest input capacitance, "
+                 f"{femtofarads(largest_capacitance(results, smallest))} fF at its larger "
+                 "corner. ")
     else:
-        paragraphs.append("No run meets the THD row and the supply row together at every "
-                          "corner it was run at.")
-    return [part for paragraph in paragraphs for part in (paragraph, "")]
+        text += (f"No run keeps every pass within the {number(PASS_BUDGET_DB)} dB budget with "
+                 "the THD row and the supply row met. ")
+    if short:
+        single = len(short) == 1
+        text += (f"{listed([entry['name'] for entry in short])} "
+                 f"{'meets' if single else 'meet'} the two rows but "
+                 f"{'misses' if single else 'miss'} the pass budget. ")
+    if committed in budget:
+        rank = sorted(budget, key=lambda entry: worst_pass(results, entry)).index(committed) + 1
+        text += (f"The committed point is among those that meet all three, "
+                 f"{'the best' if rank == 1 else f'number {rank} of {len(budget)}'} by its "
+                 f"worst pass, which keeps "
+                 f"{PASS_BUDGET_DB - worst_pass(results, committed):.1f} dB of the pass budget.")
+    else:
+        text += "The committed point does not meet all three."
+    return text.strip()
+
+
+def missed_paragraph(variants, results):
+    missed = []
+    for entry in variants:
+        for corner in CORNERS:
+            if corner not in entry["corners"]:
+                continue
+            rows = [row for row in results[(entry["name"], corner)]["missed"]
+                    if row != "buffer_thd"]
+            if rows:
+                missed.append(f"{entry['name']} at {corner} ({listed(rows)})")
+    if not missed:
+        return "Every run meets the rows of the buffer bench."
+    return "These runs miss a row of the buffer bench: " + "; ".join(missed) + "."
+
+
+def conclusion(variants, results):
+    committed = next(entry for entry in variants if entry["committed"])
+    paragraphs = [point_sentences(results, committed, "committed point")]
+    if committed is not variants[0]:
+        paragraphs.append(point_sentences(results, variants[0], "centre point"))
+    entries, fields = members(variants, "area")
+    ratio = number(variants[0]["w"] / variants[0]["l"])
+    paragraphs.append(knob_summary(results, entries, fields,
+                                   f"For gate areas at W/L = {ratio} of", " µm"))
+    entries, fields = members(variants, "length")
+    paragraphs.append(knob_summary(results, entries, fields,
+                                   f"At W = {number(variants[0]['w'])} µm and lengths of", " µm"))
+    paragraphs.append(tail_paragraph(variants, results, committed))
+    for entry in references(variants):
+        paragraphs.append(point_sentences(results, entry,
+                                          REFERENCE_WORDS.get(entry["name"], entry["name"])))
+    paragraphs.append(bin_paragraph(variants, results))
+    paragraphs.append(gap_paragraph(variants, results))
+    paragraphs.append(missed_paragraph(variants, results))
+    paragraphs.append(verdict_paragraph(variants, results, committed))
+    return [part for paragraph in paragraphs if paragraph for part in (paragraph, "")]
+
+
+def held_point(variants):
+    committed = next(entry for entry in variants if entry["committed"])
+    if committed is variants[0]:
+        return ("The centre is the point that the netlist holds. It is marked committed and "
+                "is run at every corner, and the other points at slow_cold and fast_hot.")
+    return (f"The netlist holds another point ({describe(committed)}), which is marked "
+            "committed. It and the centre are run at every corner, and the other points at "
+            "slow_cold and fast_hot.")
+
+
+KNOB_TEXTS = {
+    "area": "The pair and the diode loads keep their W/L while W and L scale together, so the "
+            "overdrive stays about the same for the same tail current while the gate area, "
+            "and with it the input capacitance, changes.",
+    "length": "The pair and the diode loads keep their width and change length together, so "
+              "the loads still match the pair. A longer device runs at a higher overdrive "
+              "for the same tail current and carries more gate capacitance.",
+    "tail": "The tail mirror is repeated finger by finger from the one reference diode of each "
+            "buffer, so the reference current is the same in every row.",
+}
+
+
+def report(variants, results, setting, command):
+    centre = variants[0]
+    mirror = setting["mirror"]
+    start, stop = setting["interval"]
+    counts, unit_w, unit_l = setting["units"]
+    title = "Buffer sizing trade"
+    out = [
+        ".. Generated by design/buffer_trade.py with the command",
+        f"   {command}",
+        "",
+        title,
+        "=" * len(title),
+        "",
+        "The open-loop buffers B1 and B2 are sized against the distortion they give in the "
+        "switched filter, where the nearly-off side of the pair must settle its node within "
+        "one phase, and against the capacitance of their inputs, which is switched between "
+        "the two sections every half period. This study runs the switched fixture of "
+        "bench/buffer_switched.sp on the schematic, with ideal phases, the kit's switches and "
+        "MIM capacitors around two buffers, and moves three knobs one at a time away from a "
+        "centre point. The knobs are the gate area at a fixed W/L, the channel length at a "
+        "fixed width and the number of tail fingers (tail current).",
+        "",
+        f"The centre point has {segments_words(centre)} of W = {number(centre['w'])} µm and "
+        f"L = {number(centre['l'])} µm in the pair and in each diode load and "
+        f"{centre['fingers']} tail fingers. Each "
+        f"tail finger is W = {number(mirror['tail'][0])} µm, L = {number(mirror['tail'][1])} µm "
+        f"and mirrors one reference diode of W = {number(mirror['reference'][0])} µm, "
+        f"L = {number(mirror['reference'][1])} µm that takes {number(setting['iref_ua'])} µA "
+        "times the "
+        "corner's ibias_scale. The rest of netlist/buffer.spice and of the fixture is held as "
+        "committed. " + held_point(variants),
+        "",
+        "The sampling capacitors are not a knob of this study. They are set by the ratio "
+        f"study and taken as committed from {CAPACITORS}, where Cs1, Cs2, Cs3 and the hold "
+        f"capacitor are {listed(str(counts[name]) for name in LOADS)} MIM units of "
+        f"{number(unit_w)} by {number(unit_l)} µm.",
+        "",
+        "Each run gives the THD of the four buffer passes from bench/buffer_passes.tcl and "
+        "their worst, the THD of the held output and the mean supply current. The held output "
+        f"is sampled once per period {number((GAP + MARGIN) * 1e9)} ns before the end of "
+        f"phase 4, {SAMPLES} samples over one period of the 1 kHz tone, and its THD counts "
+        "harmonics 2 to 9 against its own fundamental. The supply current is the mean VDD "
+        f"current from {milliseconds(start)} to {milliseconds(stop)} ms. It holds both "
+        "buffers and both reference currents but not the clock ring, whose "
+        f"{number(RING_UA)} µA budget at 3.6 V is added in the column with the ring at every "
+        "corner.",
+        "",
+        "The buffer bench bench/buffer.sp is run with the same netlist at the same corner. It "
+        "gives the capacitance of one input with the two inputs driven in antiphase "
+        "(input_cap_ff), which is the charge that each input carries between the sections "
+        "per volt of its swing, and the output common mode at a 1.65 V input (out_cm_v), "
+        "which is the input common mode of B2.",
+        "",
+        f"The held output is compared with the {number(THD_ROW_DB)} dB THD row of the filter, "
+        f"the worst pass with the {number(PASS_BUDGET_DB)} dB budget of one pass (row "
+        f"buffer_thd), and the supply with the ring with the {number(SUPPLY_ROW_UA)} µA supply "
+        "row. The fixture has no extracted parasitics, mismatch or clock ring, and no margin "
+        "here allows for them.",
+        "",
+        "Points at every corner",
+        "----------------------",
+        "",
+    ]
+    rows = []
+    for entry in variants:
+        if tuple(entry["corners"]) != CORNERS:
+            continue
+        for corner in CORNERS:
+            rows.append([device(entry), str(entry["fingers"]), corner]
+                        + figure_cells(results[(entry["name"], corner)]))
+    out += [table(["W/L (µm)", "Fingers", "Corner"] + FIGURE_HEADER, rows), ""]
+
+    for name, heading, fields, column in KNOBS:
+        entries, fields = members(variants, name)
+        out += [heading, "-" * len(heading), "", KNOB_TEXTS[name], "",
+                knob_table(entries, fields, results, column), ""]
+
+    entries = references(variants)
+    if entries:
+        heading = "Reference points"
+        named = [f"the {REFERENCE_WORDS.get(entry['name'], entry['name'])} ({entry['name']}, "
+                 f"{describe(entry)})" for entry in entries]
+        rows = []
+        for entry in entries + [next(item for item in variants if item["committed"])]:
+            for corner in EXTREMES:
+                rows.append([entry["name"], device(entry), str(entry["fingers"]), corner]
+                            + figure_cells(results[(entry["name"], corner)]))
+        out += [heading, "-" * len(heading), "",
+                f"These points move more than one knob from the centre point. They are "
+                f"{listed(named)}. The committed point is repeated for comparison.", "",
+                table(["Point", "W/L (µm)", "Fingers", "Corner"] + FIGURE_HEADER, rows), ""]
+
+    out += ["Passes of every run", "-------------------", ""]
+    rows = []
+    for entry in variants:
+        for corner in CORNERS:
+            if corner not in entry["corners"]:
+                continue
+            result = results[(entry["name"], corner)]
+            rows.append([entry["name"], number(entry["w"]), number(entry["l"]),
+                         str(entry["segments"]), str(entry["fingers"]), corner]
+                        + [decibels(value) for value in result["passes"]])
+    out += [table(["Run", "W (µm)", "L (µm)", "Segments", "Fingers", "Corner"]
+                  + [f"{name} (dB)" for name in PASS_LABELS], rows), ""]
+
+    retried = [f"{name} at {corner}" for (name, corner), result in sorted(results.items())
+               if result["attempts"] > 1]
+    if retried:
+        out += ["These runs failed once and passed when repeated: " + ", ".join(retried) + ".",
+                ""]
+
+    out += ["Conclusion", "----------", ""]
+    out += conclusion(variants, results)
+    return "\n".join(textwrap.fill(part, 92, break_long_words=False, break_on_hyphens=False)
+                     if "\n" not in part and not part.startswith((" ", "..")) else part
+                     for part in out) + "\n"
 
 
 def arguments(argv):
     parser = argparse.ArgumentParser(prog="buffer_trade.py")
-    parser.add_argument("--jobs", type=int, default=2, help="simulations at once, 1 or 2")
+    parser.add_argument("--jobs", type=int, default=2,
+                        help=f"simulations at once, 1 to {MAX_JOBS}")
     parser.add_argument("--attempts", type=int, default=2,
                         help="tries of each run before it counts as failed")
     parser.add_argument("--report", help="write the reStructuredText report to this file")
     parser.add_argument("--json", help="write the collected figures to this file")
     parser.add_argument("--keep", action="store_true", help="keep the scratch copies")
     args = parser.parse_args(argv)
-    if args.jobs not in (1, 2):
-        parser.error(f"--jobs {args.jobs} must be 1 or 2")
+    if not 1 <= args.jobs <= MAX_JOBS:
+        parser.error(f"--jobs {args.jobs} must be 1 to {MAX_JOBS}")
     if args.attempts < 1:
         parser.error(f"--attempts {args.attempts} must be at least 1")
     return args
 
 
+def read(source, path):
+    with open(os.path.join(source, path)) as handle:
+        return handle.read()
+
+
 def main(argv):
     args = arguments(argv)
     variants = [variant(entry) for entry in VARIANTS]
+
+    # The knobs are read against the centre, so it is run at every corner
+    # even when the netlist holds another point.
+    variants[0]["corners"] = CORNERS
     scratch = tempfile.mkdtemp(prefix="buffer_trade.")
     source = os.path.join(scratch, "source")
 
@@ -705,13 +943,12 @@ def main(argv):
     # change to the working tree during the runs reaches none of them.
     try:
         snapshot(source)
-        with open(os.path.join(source, DECK)) as handle:
-            deck = handle.read()
-        with open(os.path.join(source, NETLIST)) as handle:
-            netlist = handle.read()
-        iref_ua = reference_ua(deck)
-        mirror = mirror_device(netlist)
-        mark_committed(variants, committed_point(netlist, deck))
+        deck = read(source, DECK)
+        netlist = read(source, NETLIST)
+        setting = {"iref_ua": reference_ua(deck), "mirror": mirror_device(netlist),
+                   "interval": saved_interval(deck),
+                   "units": sampling_units(read(source, CAPACITORS))}
+        mark_committed(variants, committed_point(netlist))
     except (OSError, TradeError) as error:
         print(f"buffer_trade.py: {error}", file=sys.stderr)
         shutil.rmtree(scratch, ignore_errors=True)
@@ -738,7 +975,7 @@ def main(argv):
         outputs.append((args.json, json.dumps(records, indent=1) + "\n"))
     if args.report:
         command = "python3 design/buffer_trade.py " + shlex.join(argv)
-        outputs.append((args.report, report(variants, results, iref_ua, mirror, command)))
+        outputs.append((args.report, report(variants, results, setting, command)))
     for path, text in outputs:
         try:
             with open(path, "w") as handle:

@@ -14,9 +14,18 @@ set sizes {
         load {w 1.0 l 4.0 fingers 2}
     }
     buffer {
-        pair      {w 0.6 l 16.0 fingers 2}
-        load      {w 0.6 l 16.0 fingers 2}
-        tail      {w 4.0 l 4.0 fingers 12}
+        pair      {w 0.75 l 8.5 fingers 1}
+        load      {w 0.75 l 8.5 fingers 1}
+        tail      {w 4.0 l 4.0 fingers 13}
         reference {w 4.0 l 4.0 fingers 1}
     }
+}
+
+# MIM units of the filter core, sky130_fd_pr__cap_mim_m3_1 of side w by l.
+# count holds the units of each capacitor of one half; ci2 and ci4 sit
+# between the halves, are counted once and are split into two halves of
+# opposite orientation.
+set capacitors {
+    unit  {w 6.28 l 6.28}
+    count {cs1 6 cs2 5 cs3 4 hold 4 ci1 8 ci3 22 ci2 12 ci4 2}
 }

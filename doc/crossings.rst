@@ -5,9 +5,10 @@ The specification's corners pair slow devices with low supply, cold and low
 reference current, and fast devices with high supply, hot and high
 reference current. The crossings that its ranges also allow are run once
 outside CI with ``signoff/crossings.toml``, which takes the benches and rows
-of ``signoff/buffer.toml`` and adds the crossing corners below. The buffer
-has no passive device, so the crossings of capacitance against transistors
-wait for the filter.
+of ``signoff/buffer.toml`` and adds the crossing corners below. The filter
+core fixture holds its capacitors as MIM units of the kit, so the last two
+crossings pair slow devices with low capacitance and fast devices with high
+capacitance.
 
 .. list-table::
    :header-rows: 1
@@ -16,49 +17,71 @@ wait for the filter.
      - Process
      - VDD (V)
      - Temperature (C)
+     - R and C
      - Reference current
    * - slow_hot
      - ss
      - 3.0
      - 125
+     - high
      - 0.8
    * - fast_hot_low_supply
      - ff
      - 3.0
      - 125
+     - low
      - 1.2
    * - fast_cold
      - ff
      - 3.6
      - -40
+     - low
      - 1.2
    * - sf_cold
      - sf
      - 3.0
      - -40
+     - typical
      - 0.8
    * - sf_hot
      - sf
      - 3.6
      - 125
+     - typical
      - 1.2
    * - fs_cold
      - fs
      - 3.0
      - -40
+     - typical
      - 0.8
    * - fs_hot
      - fs
      - 3.6
      - 125
+     - typical
+     - 1.2
+   * - slow_low_cap
+     - ss
+     - 3.0
+     - -40
+     - low
+     - 0.8
+   * - fast_high_cap
+     - ff
+     - 3.6
+     - 125
+     - high
      - 1.2
 
 Buffer
 ------
 
-Figures of ``signoff sim signoff/crossings.toml buffer`` and
-``signoff sim signoff/crossings.toml buffer_switched`` on the extracted
-buffer. Entries that miss a row are marked with an asterisk.
+Figures of ``signoff sim signoff/crossings.toml BENCH --samples 0`` for the
+benches ``buffer``, ``buffer_switched`` and ``core_response`` on the
+extracted buffer (one segment of W 0.75 um and L 8.5 um per pair and load
+device, 13 tail fingers). Entries that miss a row are marked with an
+asterisk.
 
 .. list-table::
    :header-rows: 1
@@ -70,74 +93,113 @@ buffer. Entries that miss a row are marked with an asterisk.
      - Tail saturation
      - Next tail saturation
      - Worst pass THD (dB)
+     - Core bandwidth (kHz)
+     - Core attenuation (dB)
    * - slow_hot
-     - 0.9956
-     - 0.956
-     - 1.537 *
+     - 0.9973
+     - 1.242
+     - 1.589
+     - 0.973
      - 0.958
-     - 0.880 *
-     - -62.0
+     - -62.9 *
+     - 10.34
+     - 33.6
    * - fast_hot_low_supply
-     - 0.9945
-     - 1.269
-     - 1.505 *
-     - 0.932
-     - 0.789 *
-     - -59.5 *
-   * - fast_cold
-     - 0.9993
-     - 1.979
-     - 2.169
-     - 0.972
-     - 0.993
-     - -72.9
-   * - sf_cold
-     - 0.9982
+     - 0.9923
      - 1.554
-     - 1.687
-     - 0.985
-     - 0.986
-     - -67.3
-   * - sf_hot
-     - 0.9984
-     - 1.221
-     - 2.106
-     - 0.934
+     - 1.522 *
+     - 0.945
+     - 0.835 *
+     - -61.0 *
+     - 9.98
+     - 32.4
+   * - fast_cold
+     - 0.9989
+     - 2.410
+     - 2.185
+     - 0.975
      - 0.993
-     - -63.6
-   * - fs_cold
+     - -74.2
+     - 10.01
+     - 32.4
+   * - sf_cold
      - 0.9981
-     - 1.510
-     - 1.565
-     - 0.972
-     - 0.943
-     - -64.9
+     - 1.941
+     - 1.714
+     - 0.986
+     - 0.988
+     - -65.9
+     - 10.22
+     - 33.1
+   * - sf_hot
+     - 0.9983
+     - 1.544
+     - 2.139
+     - 0.956
+     - 0.993
+     - -62.6 *
+     - 10.17
+     - 33.0
+   * - fs_cold
+     - 0.9979
+     - 1.874
+     - 1.594
+     - 0.977
+     - 0.967
+     - -68.5
+     - 10.24
+     - 33.1
    * - fs_hot
-     - 0.9985
-     - 1.117
-     - 2.040
-     - 0.807 *
-     - 0.989
-     - -67.9
+     - 0.9983
+     - 1.441
+     - 2.058
+     - 0.859 *
+     - 0.991
+     - -67.4
+     - 10.16
+     - 33.0
+   * - slow_low_cap
+     - 0.9987
+     - 1.842
+     - 1.621
+     - 0.980
+     - 0.977
+     - -70.9
+     - 10.10
+     - 32.6
+   * - fast_high_cap
+     - 0.9976
+     - 1.555
+     - 2.121
+     - 0.946
+     - 0.993
+     - -63.9 *
+     - 10.25
+     - 33.5
 
-Gain and bandwidth hold at every crossing. The misses are of headroom, at
-125 C where the mobility is low and the pair's gate-source voltage is
-largest. At 3.0 V the output common mode of one buffer, which feeds the
-next, lies one gate-source voltage below VDD, and the next pass's tail sits
-a second gate-source voltage lower. At fast_hot_low_supply that leaves the
-next tail at 85 mV, where it carries 79% of its saturated current. B1 in
-section B is fed at B2's output common mode in this way, and the
-distortion of B1 in section A, which follows it, rises to -59.5 dB against
-the budget of -62 dB. At fs_hot the tail of a buffer fed at 1.65 V sits at
-91 mV.
+The core's bandwidth and attenuation, the gain and the loaded bandwidth
+hold at every crossing. The misses are of distortion and headroom at
+125 C. At 125 C the passes fed by a buffer run their pair with a
+drain-source voltage of about one gate-source voltage less the signal, so
+the saturation margin is about one threshold voltage, which is lowest at
+125 C. With the pass budget at -64 dB the worst pass misses at slow_hot
+(B1 in section B, -62.9 dB), sf_hot (B2 in section A, -62.6 dB),
+fast_high_cap (B1 in section B, -63.9 dB) and fast_hot_low_supply (B1 in
+section A, -61.0 dB).
 
-These misses are not mended yet and stand in ``signoff/pending`` under
-``release:crossings:outside_ci``. A mend has to lower the pair's
-gate-source voltage at 125 C without losing the overdrive that slow_cold
-needs (``doc/buffer.rst``). In the trade's schematic runs a pair of W = 0.8 um at
-0.4 pF kept slow_cold at -64.6 dB for the worst pass and improved the held
-output, which makes a wider pair in both buffers the first candidate.
-Another is a B2 with a larger W/L than B1, which raises the common mode that B1 sees in section B and leaves B2's
-own passes, which have margin at slow_cold, as the ones that give up
-overdrive. The filter's THD row, which the budget of -62 dB per pass
-protects, is judged on the filter once it is built.
+At fast_hot_low_supply the output common mode of one buffer lies one
+gate-source voltage below 3.0 V, and the next pass's tail sits a second
+gate-source voltage lower, at 98 mV, where it carries 83% of its
+saturated current. B1 in section A follows that pass and reaches
+-61.0 dB. At fs_hot the tail of a buffer fed at 1.65 V sits at 108 mV
+(86%). The one-segment pair improved these figures over the first sizing
+(-59.5 dB, 79% and 81%) but does not mend them.
+
+These misses stand in ``signoff/pending`` under
+``release:crossings:outside_ci``. The filter's THD row is -50 dB, and four
+passes at the worst of these figures add to about -49 dB if they add in
+phase, so the filter's own distortion bench at the crossings decides
+whether they matter. A mend has to raise the saturation margin of the
+chained passes at 125 C. Two candidates are a level shift between the
+passes and a higher threshold for the pair (its p-well on VSS instead of
+the tail), and both change the plan.

@@ -34,12 +34,16 @@ Findings of the first review
        one side of the pair, whose node does not settle within a phase.
      - blocker
      - The buffer is sized in the switched filter core at slow_cold and
-       fast_hot (``doc/buffer.rst``, ``doc/buffer_trade.rst``). The pair runs
-       at W/L = 1.2/16 for overdrive, with 3 uA tails at the nominal
-       reference current and 0.5 pF sampling capacitors.
+       fast_hot (``doc/buffer.rst``, ``doc/buffer_trade.rst``). The first
+       sizing ran the pair at W/L = 1.2/16 with 3 uA tails and 0.4 pF
+       sampling capacitors. After finding 12 the pair is one segment of
+       W 0.75 um and L 8.5 um with 13 tail fingers (3.25 uA at the nominal
+       reference current), and the sampling capacitors are those of the
+       ratio study (0.33 to 0.50 pF).
      - Rows ``buffer_thd`` (worst of the four passes, bench
-       ``buffer_switched``) at tt, slow_cold and fast_hot on the extracted
-       buffer; the trade runs of ``design/buffer_trade.py``. The filter's own
+       ``buffer_switched``) at tt, slow_cold and fast_hot and
+       ``buffer_thd_mismatch`` with 8 samples, on the extracted buffer; the
+       trade runs of ``design/buffer_trade.py``. The filter's own
        distortion bench is not built yet.
    * - 3
      - A static buffer check was taken for the filter
@@ -50,16 +54,15 @@ Findings of the first review
    * - 4
      - Ordinary-operation review
      - Not reported when the first record was made.
-     - open
-     - To be repeated on the plan as fixed, by one reviewer, before the
-       layout of the filter starts.
-     - Open.
+     - done
+     - Repeated on the plan as built, in the second round below.
+     - Findings 12 and 13.
    * - 5
      - Budget review
      - Not reported when the first record was made.
-     - open
-     - As for 4. Case 1 of the second review below is a budget finding.
-     - Open.
+     - done
+     - Repeated on the plan as built, in the second round below.
+     - Findings 12 to 16.
 
 Findings of the ratio study
 ---------------------------
@@ -78,15 +81,23 @@ The ratio study (``design/ratio_study.py``, report in
      - Fix
      - Test or run that covers it
    * - 6
-     - Rounding with two units per sampling capacitor costs more than 2% of
-       bandwidth
-     - Two units per Cs rounds Ci1, Ci2, Ci3 and Ci4 to 2, 4, 7 and 2 units
-       and gives 9.77 kHz with 0.39 dB of passband peaking (-2.9%).
-     - minor
-     - Three units per Cs (3, 8, 12 and 2 units) gives 9.98 kHz and no
-       peaking. The capacitor array takes three units per Cs.
-     - ``python3 design/ratio_study.py`` (figures ``rounding_n2_*`` and
-       ``rounding_n3_*``); ``tests/cases/test_ratio_study.py``.
+     - Rounding to whole units moves the sections off their poles
+     - Three units of 133 fF per Cs rounded Ci1, Ci2, Ci3 and Ci4 to 3, 8,
+       12 and 2 units. With the switched input charge of finding 12 this
+       gives section A real poles (f0 10.58 kHz, Q 0.479) and section B a
+       Q of 1.39, and the report printed section A's f0 as nan.
+     - major
+     - The unit and the counts of Cs1, Cs2 and Cs3 are searched, and a
+       rounding is kept only when each section's f0 lies within 2% of
+       10 kHz and its Q within 3% of 0.541 and 1.307. f0 and Q of real
+       and coincident poles follow from the two real poles. The chosen
+       83 fF unit with Cs1, Cs2 and Cs3 of 6, 5 and 4 units gives 9.98 kHz
+       and Q 0.551 in section A and 10.10 kHz and Q 1.294 in section B.
+     - ``python3 design/ratio_study.py`` with the command in
+       ``doc/ratio_study.rst`` (figures ``rounded_section_*``);
+       ``tests/cases/test_ratio_study.py``, which also checks that
+       ``design/sizes.tcl`` holds the counts of that command and the
+       case of coincident poles at Q = 0.5.
    * - 7
      - Parasitic capacitance at the buffer inputs moves the bandwidth more
        than the plan states
@@ -160,3 +171,97 @@ Cases of the second review
        reviewed before the ring is built.
      - Not built yet. Listed with the ring under
        ``release:netlist:clock_ring`` in ``signoff/pending``.
+
+Second round of the plan review
+-------------------------------
+
+The ordinary-operation and budget reviews were repeated on the plan as
+built (first buffer sizing, 0.4 pF sampling capacitors, the frame output
+added). Their findings 6 to 10 are entered here as 12 to 16.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 26 8 26 22
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 12
+     - The buffer inputs carry charge between sections A and B
+     - Each input of B1 moves from XA to XB and back every half period,
+       and each input of B2 from YA to YB, holding the voltage of the node
+       it left. With two segments of W 0.6 um and L 16 um per pair device
+       this was 42 fF, 10.5% of Cs, and the core with transistor buffers
+       gave 7.3 to 7.4 kHz at tt and 6.9 kHz at fast_hot with low MIM.
+       Solving the ratios again could not restore the Butterworth shape.
+     - blocker
+     - The pair and loads are one segment of W 0.75 um and L 8.5 um
+       (14.2 fF per input on the schematic, 17.6 fF extracted). The ratio
+       study carries the switched charge as two more states and solves
+       the units with 16.6 fF per input (the schematic input and the
+       junctions of the two section-select switches). The review's
+       W 0.42 um and L 5.6 um was tried and missed the pass budget at
+       slow_cold and fast_hot (``doc/buffer_trade.rst``).
+     - Rows ``core_bandwidth`` and ``core_attenuation`` (bench
+       ``core_response``, held output of the switched core after a step)
+       and ``buffer_input_cap`` in ``signoff run`` at tt, slow_cold and
+       fast_hot on the extracted buffer; ``tests/cases/test_ratio_study.py``
+       (switched charge against a hand charge share, the falling
+       bandwidth with Csw, the section bands). The filter's own response
+       bench waits for the filter netlist.
+   * - 13
+     - The clock ring does not fit its 1.5 uA at fast_hot
+     - Four flip-flops, NOR3 feedback and delay chains built of W 1 um
+       logic took 2.67 uA at ff, 125 C and 3.6 V with 20 ns CLK edges,
+       3.15 uA with 5 fF on every net, of which 0.69 uA was crossover
+       current of the edges.
+     - major
+     - CLK is squared in one small or Schmitt stage, the logic is W 0.42 um
+       and the non-overlap delays are long-channel devices. The 13 tail
+       fingers of finding 12 leave 0.19 uA of the supply row at fast_hot
+       with the ring at 1.5 uA, so the ring is held to that budget or the
+       reference share of the buffers is halved.
+     - Not built yet: the ring bench with a supply-current row at fast_hot
+       with 20 ns edges (``release:netlist:clock_ring`` in
+       ``signoff/pending``).
+   * - 14
+     - The CI time budget does not close
+     - A transistor ring kept its phase order only with a 1 ns maximum
+       step, and a 200 us core run then took 230 s. The filter benches
+       with their corners, samples and faults came to about 51 minutes on
+       two cores before layout and extraction.
+     - major
+     - Each bench gets a measured length and checks the phase order and
+       FRAME, failing when they are wrong. The core response bench is
+       0.655 ms long (63 to 72 s a run on one thread), set by measuring
+       when its figures stop moving. The buffer benches' times are in the
+       CI record of this change.
+     - ``tests/cases/test_held_response.tcl`` (a phase 1 that never
+       switches or whose edges are not one period apart fails). The
+       filter benches with FRAME and the phase-order check are not built
+       yet (``release:bench:control_scripts``).
+   * - 15
+     - The mismatch rows are judged at tt only
+     - A row with samples and no corners runs at tt, so bandwidth, dc gain
+       and THD were never judged at slow_cold or fast_hot.
+     - major
+     - The locked limits add bandwidth_corners, dc_gain_corners and
+       thd_corners, judged at every corner without samples. The buffer's
+       distortion is judged both ways as well.
+     - The three rows in every ``signoff run``, pending until the
+       filter's benches exist; rows ``buffer_thd`` (three corners) and
+       ``buffer_thd_mismatch`` (8 samples at tt).
+   * - 16
+     - The per-pass THD budget does not close
+     - Four passes in phase add 12.04 dB, so four passes at -62 dB give
+       -49.96 dB, over the -50 dB row with nothing left for mismatch, the
+       real clock or extraction.
+     - minor
+     - Each pass is held to -64 dB, which keeps 2 dB for mismatch and
+       extraction.
+     - Rows ``buffer_thd`` and ``buffer_thd_mismatch`` at -64 dB in
+       ``signoff run``; the trade of ``design/buffer_trade.py`` against
+       the same budget.

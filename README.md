@@ -49,7 +49,7 @@ returns a dictionary of its terminals (net, layer and box in um).
 | `tcl/diobiquad/` | the generator package |
 | `layout/` | Magic Tcl scripts of every cell; `layout/build.tcl` runs one |
 | `netlist/` | hand SPICE netlists, the sources for LVS |
-| `design/` | `sizes.tcl`, the device sizes that netlists and layouts follow, and the capacitor ratio study |
+| `design/` | `sizes.tcl`, the device sizes and MIM unit counts that netlists, benches and layouts follow, `write_capacitors.tcl`, which writes the benches' capacitors from it, the capacitor ratio study and the buffer trade |
 | `bench/` | ngspice decks and their Tcl measurement scripts |
 | `signoff/` | `biquad_lpf.toml` (the sign-off configuration), the locked `biquad_lpf.limits.toml`, `buffer.toml` (the buffer's benches and rows), `crossings.toml` (crossing corners, run outside CI) and `pending` |
 | `doc/` | primitive reference, buffer, ratio study, buffer trade, crossings and the design review table |

@@ -13,6 +13,11 @@ set sizes {
         pair {w 1.0 l 4.0 fingers 2}
         load {w 1.0 l 4.0 fingers 2}
     }
+    guard_ring_demo {
+        substrate {w 1.0 l 1.0 fingers 1}
+        well      {w 1.0 l 1.0 fingers 1}
+        isolated  {w 1.0 l 1.0 fingers 1}
+    }
     buffer {
         pair      {w 0.75 l 8.5 fingers 1}
         load      {w 0.75 l 8.5 fingers 1}

@@ -21,8 +21,8 @@ transmission_gate
 -----------------
 
 One ``sky130_fd_pr__nfet_g5v0d10v5`` and one ``sky130_fd_pr__pfet_g5v0d10v5``
-of equal size side by side, the nfet in a p+ ring and the pfet in an n-well
-with an n+ ring.
+of equal size side by side, the nfet in a ``psub`` guard ring and the pfet
+in an ``nwell`` guard ring (see guard_ring).
 
 .. list-table::
    :header-rows: 1
@@ -68,7 +68,8 @@ with an n+ ring.
      - both
      - p+ ring (nfet body) and n+ ring (pfet n-well)
 
-One row at W 1.0, L 0.5 and one finger is 6.11 by 3.62 um. Separate n-wells
+One row at W 1.0, L 0.5 and one finger is 5.695 by 3.395 um. The
+rings are named ``<name>_n_ring`` and ``<name>_p_ring``. Separate n-wells
 must touch or lie 2.0 um apart, so rows are abutted (as in the demonstration
 cell) or mirrored so that the pfets face each other.
 
@@ -163,6 +164,97 @@ case, which keeps the output away from the input.
    * - ``vss``
      - p+ ring, without isolation only
 
+guard_ring
+----------
+
+A closed tap ring around a box, the shapes to enclose, with a metal1 rail
+on the chosen sides. Each side of the ring has its own row of tap contacts
+under local interconnect, and the sides overlap at the corners, so the ring
+is closed. The contacts stop 0.3 um short of the corners. Only paint is
+drawn, and the name is recorded in the cell property ``guard_rings``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Range
+     - Default
+   * - ``-name``
+     - letters, digits, underscores
+     - required
+   * - ``-kind``
+     - ``psub``, ``nwell`` or ``dnwell``
+     - required
+   * - ``-box``
+     - ``{llx lly urx ury}`` of non-zero size
+     - required
+   * - ``-spacing``
+     - the least spacing of the kind (table below) to 20
+     - the least spacing of the kind
+   * - ``-width``
+     - 0.29 to 2 (tap width)
+     - 0.29
+   * - ``-net``
+     - letters, digits, underscores
+     - required
+   * - ``-rails``
+     - one or more of ``bottom``, ``top``, ``left``, ``right``
+     - ``bottom``
+
+``-spacing`` runs from the box to the inner edge of the tap. The kinds draw
+the following shapes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kind
+     - Shapes
+     - Least spacing
+   * - ``psub``
+     - p+ tap ring (``mvpsd``) on the substrate or in an isolated p-well
+     - 0.37 um, n diffusion to p+ tap (diff/tap.15b)
+   * - ``nwell``
+     - n+ tap ring (``mvnsd``) and an n-well over the ring and the box,
+       0.33 um beyond the tap (diff/tap.19)
+     - 0.27 um, p diffusion to n+ tap (diff/tap.3)
+   * - ``dnwell``
+     - deep n-well under the box, reaching 0.11 um beyond an n+ tap ring,
+       and an n-well ring on its edge that overlaps the deep n-well by
+       0.4 um outside and at least 1.03 um inside (nwell.5a, 7)
+     - 0.76 um, p+ tap to n+ tap (diff/tap.20)
+
+An isolated p-well is drawn as two rings. The ``psub`` ring goes around the
+devices of the well, and its ``tap`` box is passed as ``-box`` of the
+``dnwell`` ring. Inside the n-well ring the deep n-well is free of n-well,
+which makes it the isolated p-well. The ``psub`` ring carries the body net of
+the well and the ``dnwell`` ring the supply. The p+ tap then lies 0.13 um
+or more inside the n-well edge (diff/tap.11). A box that gives a deep n-well
+narrower than 3 um (dnwell.2) is refused.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Terminal
+     - Layer
+     - Shape
+   * - ``bottom``, ``top``, ``left``, ``right``
+     - metal1
+     - the rail on that side, 0.3 um wide on the tap's centre line and
+       running over the corners, for each side in ``-rails``
+   * - ``tap``
+     - ``mvpsd`` or ``mvnsd``
+     - the outer edge of the tap ring
+
+Every terminal carries the net given by ``-net``. Metal1 and metal2 may
+cross a side without a rail. Rings of different kinds are spaced by the
+assembly. An n+ tap and the n-well diffusion of a pfet keep 0.76 um from a
+p+ tap (diff/tap.20), and an n-well keeps 4.5 um from a deep n-well
+(nwell.7).
+
+The differential pair and the buffer draw their rings with the same
+procedures, ``diobiquad::ring::tap``, ``diobiquad::ring::rail`` and
+``diobiquad::ring::isolation``, on rings placed by their own rows.
+
 Demonstration cells
 -------------------
 
@@ -182,8 +274,14 @@ for DRC, LVS and extraction by ``signoff run signoff/biquad_lpf.toml``.
      - the buffer configuration (nfet diode loads, isolated) and an nfet pair
        with a pfet mirror on the substrate
      - INP1 INN1 OUTP1 OUTN1 TAIL1 INP2 INN2 OUT2 TAIL2 MIR2 VDD VSS
+   * - ``guard_ring_demo``
+     - an nfet in an isolated p-well (body B3), an nfet in a ``psub`` ring
+       on VSS and a pfet in an ``nwell`` ring on VDD
+     - S1 D1 G1 S2 D2 G2 S3 D3 G3 B3 VDD VSS
 
-``tests/cases/transmission_gate_params.tcl`` and
-``tests/cases/differential_pair_params.tcl`` call each generator with bad
+``tests/cases/transmission_gate_params.tcl``,
+``tests/cases/differential_pair_params.tcl`` and
+``tests/cases/guard_ring_params.tcl`` call each generator with bad
 parameters and check that each call fails with the parameter named and
-leaves the cell empty.
+leaves the cell empty. The guard ring cases also sample the centre line of
+one ring of each kind for a gap.

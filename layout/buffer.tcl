@@ -32,24 +32,11 @@ proc buffer::via {x y} {
     paint via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 
-# p+ tap ring on its centre-line rectangle
-proc buffer::ring {x1 y1 x2 y2} {
-    foreach {a1 b1 a2 b2} [list $x1 $y1 $x2 $y1  $x1 $y2 $x2 $y2] {
-        paint mvpsd [expr {$a1 - 0.145}] [expr {$b1 - 0.145}] [expr {$a2 + 0.145}] [expr {$b2 + 0.145}]
-        paint mvpsc [expr {$a1 + 0.3}] [expr {$b1 - 0.085}] [expr {$a2 - 0.3}] [expr {$b2 + 0.085}]
-        paint locali [expr {$a1 - 0.085}] [expr {$b1 - 0.085}] [expr {$a2 + 0.085}] [expr {$b2 + 0.085}]
-    }
-    foreach {a1 b1 a2 b2} [list $x1 $y1 $x1 $y2  $x2 $y1 $x2 $y2] {
-        paint mvpsd [expr {$a1 - 0.145}] [expr {$b1 - 0.145}] [expr {$a2 + 0.145}] [expr {$b2 + 0.145}]
-        paint mvpsc [expr {$a1 - 0.085}] [expr {$b1 + 0.3}] [expr {$a2 + 0.085}] [expr {$b2 - 0.3}]
-        paint locali [expr {$a1 - 0.085}] [expr {$b1 - 0.085}] [expr {$a2 + 0.085}] [expr {$b2 + 0.085}]
-    }
-}
-
 # metal1 rail on a horizontal side of the ring, tied to it through mcon
 proc buffer::ring_rail {x1 x2 y} {
-    paint mcon [expr {$x1 + 0.06}] [expr {$y - 0.085}] [expr {$x2 - 0.06}] [expr {$y + 0.085}]
-    return [paint metal1 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]]
+    set rail [diobiquad::ring::rail horizontal $x1 $x2 $y]
+    diobiquad::ring::paint $rail
+    return [lmap v [lrange [lindex $rail 0] 1 4] {diobiquad::snap $v}]
 }
 
 # A mirror device row with its gates contacted on one side (top or
@@ -175,7 +162,7 @@ for {set k 0} {$k <= $upper} {incr k} {
 # left and right of the tail strap
 set ring_left [expr {min([lindex $left 0], [lindex $upper_columns 0]) - $buffer::ring_side}]
 set ring_right [expr {max([lindex $right end], [lindex $upper_columns end]) + $buffer::ring_side}]
-buffer::ring $ring_left $ring_bottom $ring_right $ring_top
+diobiquad::ring::paint [diobiquad::ring::tap p $ring_left $ring_bottom $ring_right $ring_top]
 set vss_box [buffer::ring_rail $ring_left $ring_right $ring_bottom]
 buffer::ring_rail $ring_left [expr {$axis - 0.29}] $ring_top
 buffer::ring_rail [expr {$axis + 0.29}] $ring_right $ring_top

@@ -12,16 +12,12 @@ namespace eval diobiquad::pair {
     variable ring_side_pads 0.95
 
     # p+ ring centre lines across an n-well strip, p+ ring centre line to
-    # the p-well edge, n-well overlap of the deep n-well edge (nwell.5a, 7)
+    # the p-well edge
     variable well_gap 1.43
     variable pwell_reach 0.295
-    variable dnwell_inside 1.03
-    variable dnwell_outside 0.4
-    variable ntap_inset 0.255
 
     # p+ ring to n+ ring centre lines (diff/tap.20)
     variable ntap_gap 1.07
-    variable nwell_over_ntap 0.475
 }
 
 proc diobiquad::pair::rect {layer x1 y1 x2 y2} {
@@ -54,25 +50,20 @@ proc diobiquad::pair::via {x y} {
 
 # tap ring on the centre-line rectangle, kind p (mvpsd) or n (mvnsd)
 proc diobiquad::pair::ring {kind x1 y1 x2 y2} {
-    set tap [dict get {p mvpsd n mvnsd} $kind]
-    set cut [dict get {p mvpsc n mvnsc} $kind]
-    foreach {a1 b1 a2 b2} [list $x1 $y1 $x2 $y1  $x1 $y2 $x2 $y2] {
-        rect $tap [expr {$a1 - 0.145}] [expr {$b1 - 0.145}] [expr {$a2 + 0.145}] [expr {$b2 + 0.145}]
-        rect $cut [expr {$a1 + 0.3}] [expr {$b1 - 0.085}] [expr {$a2 - 0.3}] [expr {$b2 + 0.085}]
-        rect li [expr {$a1 - 0.085}] [expr {$b1 - 0.085}] [expr {$a2 + 0.085}] [expr {$b2 + 0.085}]
-    }
-    foreach {a1 b1 a2 b2} [list $x1 $y1 $x1 $y2  $x2 $y1 $x2 $y2] {
-        rect $tap [expr {$a1 - 0.145}] [expr {$b1 - 0.145}] [expr {$a2 + 0.145}] [expr {$b2 + 0.145}]
-        rect $cut [expr {$a1 - 0.085}] [expr {$b1 + 0.3}] [expr {$a2 + 0.085}] [expr {$b2 - 0.3}]
-        rect li [expr {$a1 - 0.085}] [expr {$b1 - 0.085}] [expr {$a2 + 0.085}] [expr {$b2 + 0.085}]
+    variable shapes
+    foreach shape [diobiquad::ring::tap $kind $x1 $y1 $x2 $y2] {
+        lappend shapes [list paint {*}$shape]
     }
 }
 
 # metal1 rail on one horizontal side of a ring, tied to it through mcon
 proc diobiquad::pair::ring_rail {x1 x2 y} {
-    rect m1 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
-    rect mcon [expr {$x1 + 0.06}] [expr {$y - 0.085}] [expr {$x2 - 0.06}] [expr {$y + 0.085}]
-    return [list $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]]
+    variable shapes
+    set rail [diobiquad::ring::rail horizontal $x1 $x2 $y]
+    foreach shape $rail {
+        lappend shapes [list paint {*}$shape]
+    }
+    return [lrange [lindex $rail 0] 1 4]
 }
 
 # A row of segments sharing diffusion, centred on x = centre. sides holds
@@ -250,8 +241,8 @@ proc diobiquad::differential_pair {args} {
 
     namespace upvar ::diobiquad::pair shapes shapes ring_reach ring_reach \
         ring_side ring_side ring_side_pads ring_side_pads well_gap well_gap \
-        pwell_reach pwell_reach dnwell_inside dnwell_inside dnwell_outside dnwell_outside \
-        ntap_inset ntap_inset ntap_gap ntap_gap nwell_over_ntap nwell_over_ntap
+        pwell_reach pwell_reach ntap_gap ntap_gap
+    namespace upvar ::diobiquad::ring dnwell_inside dnwell_inside nwell_over_ntap nwell_over_ntap
     set shapes {}
     set terms [dict create]
 
@@ -434,12 +425,9 @@ proc diobiquad::differential_pair {args} {
             lassign $inner a1 b1 a2 b2
             set inner [list [expr {min($a1, $x1)}] [expr {min($b1, $y1)}] [expr {max($a2, $x2)}] [expr {max($b2, $y2)}]]
         }
-        set deep [diobiquad::pair::grow $inner $dnwell_inside]
-        set nwell [diobiquad::pair::grow $deep $dnwell_outside]
-        lassign $deep x1 y1 x2 y2
-        set vdd_y [expr {$y2 - $ntap_inset}]
-        set vdd_left [expr {$x1 + $ntap_inset}]
-        set vdd_right [expr {$x2 - $ntap_inset}]
+        set isolation [diobiquad::ring::isolation [diobiquad::pair::grow $inner $dnwell_inside]]
+        set nwell [dict get $isolation nwell]
+        lassign [dict get $isolation centre] vdd_left - vdd_right vdd_y
         foreach x $vdd_straps {
             diobiquad::pair::strap $x [expr {$bottom + $load_w}] $vdd_y
         }
@@ -518,11 +506,12 @@ proc diobiquad::differential_pair {args} {
         dict set terms db [list ${name}_db m2 $db_rail]
         dict set terms vdd [list vdd m1 $vdd_rail]
 
-        set load_nwell [list [expr {$nring_left - $nwell_over_ntap}] [expr {$nring_bottom - $nwell_over_ntap}] \
-            [expr {$nring_right + $nwell_over_ntap}] [expr {$nring_top + $nwell_over_ntap}]]
+        set load_nwell [diobiquad::pair::grow [list $nring_left $nring_bottom $nring_right $nring_top] \
+            [expr {0.145 + $nwell_over_ntap}]]
         if {$isolated} {
-            set deep [diobiquad::pair::grow [lindex $pwells 0] $dnwell_inside]
-            lassign [diobiquad::pair::grow $deep $dnwell_outside] x1 y1 x2 y2
+            set isolation [diobiquad::ring::isolation \
+                [diobiquad::pair::grow [lindex $pwells 0] $dnwell_inside]]
+            lassign [dict get $isolation nwell] x1 y1 x2 y2
             lassign $load_nwell a1 b1 a2 b2
             set nwell [list [expr {min($x1, $a1)}] $y1 [expr {max($x2, $a2)}] $b2]
         } else {
@@ -533,10 +522,9 @@ proc diobiquad::differential_pair {args} {
     # isolation: deep n-well, n+ ring on its edge, p-wells cut from the n-well
     diobiquad::pair::rect nwell {*}$nwell
     if {$isolated} {
-        diobiquad::pair::rect dnwell {*}$deep
-        lassign $deep x1 y1 x2 y2
-        diobiquad::pair::ring n [expr {$x1 + $ntap_inset}] [expr {$y1 + $ntap_inset}] \
-            [expr {$x2 - $ntap_inset}] [expr {$y2 - $ntap_inset}]
+        foreach shape [dict get $isolation shapes] {
+            lappend shapes [list paint {*}$shape]
+        }
         foreach well $pwells {
             diobiquad::pair::hole nwell {*}$well
         }

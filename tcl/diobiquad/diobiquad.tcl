@@ -1,6 +1,6 @@
 namespace eval diobiquad {
     variable grid 0.005
-    namespace export transmission_gate differential_pair
+    namespace export transmission_gate differential_pair guard_ring
 }
 
 # named parameters
@@ -12,6 +12,8 @@ namespace eval diobiquad {
 #   bool  check {}
 #   text  check {}             a net or instance name, no white space
 #   point check {}             {x y} in um
+#   box   check {}             {llx lly urx ury} in um, of non-zero size
+#   sides check {choice ...}   a list of distinct choices, at least one
 # A value given as "" for a parameter without a default is an error.
 proc diobiquad::options {caller spec arglist} {
     set names {}
@@ -75,12 +77,48 @@ proc diobiquad::options {caller spec arglist} {
                     error "$caller: parameter -$name is \"$value\", accepted: {x y} in um on the $diobiquad::grid um grid"
                 }
             }
+            box {
+                if {![diobiquad::is_box $value]} {
+                    error "$caller: parameter -$name is \"$value\", accepted: {llx lly urx ury} in um on the $diobiquad::grid um grid, with urx > llx and ury > lly"
+                }
+            }
+            sides {
+                if {![diobiquad::is_subset $value $check]} {
+                    error "$caller: parameter -$name is \"$value\", accepted: a list of distinct values from [join $check {, }]"
+                }
+            }
             default {
                 error "$caller: parameter -$name has an unknown kind $kind"
             }
         }
     }
     return $values
+}
+
+proc diobiquad::is_box {value} {
+    if {![string is list $value] || [llength $value] != 4} {
+        return 0
+    }
+    foreach v $value {
+        if {![string is double -strict $v] || ![diobiquad::on_grid $v]} {
+            return 0
+        }
+    }
+    lassign $value x1 y1 x2 y2
+    return [expr {$x2 > $x1 && $y2 > $y1}]
+}
+
+proc diobiquad::is_subset {value choices} {
+    if {![string is list $value] || [llength $value] == 0
+            || [llength [lsort -unique $value]] != [llength $value]} {
+        return 0
+    }
+    foreach v $value {
+        if {[lsearch -exact $choices $v] < 0} {
+            return 0
+        }
+    }
+    return 1
 }
 
 proc diobiquad::on_grid {value} {
@@ -137,4 +175,50 @@ proc diobiquad::label_port {name layer box {direction inout}} {
 proc diobiquad::label_net {name layer box} {
     diobiquad::set_box $box
     magic::label $name FreeSans 0.1um 0 0 0 c $layer
+}
+
+# devices from the kit's generators
+
+# Generate a g5v0d10v5 device of the given kind (nfet or pfet) to the right
+# of everything in the edit cell, so that no neighbour enters its
+# measurement, and measure it: its cell box, the union of its gates and its
+# body (diffusion, poly, local interconnect and metal1), all in um.
+proc diobiquad::device {kind instance parameters} {
+    select top cell
+    set spare [diobiquad::snap [expr {max([lindex [diobiquad::box_um] 2], 0) + 10}]]
+    diobiquad::set_box [list $spare 0 $spare 0]
+    magic::gencell sky130::sky130_fd_pr__${kind}_g5v0d10v5 $instance {*}$parameters
+    select cell $instance
+    set cell [diobiquad::box_um]
+    set device [dict create instance $instance cell $cell]
+    set layers [dict get {
+        nfet {gate mvnfet body mvndiff,mvnfet,poly,locali,metal1}
+        pfet {gate mvpfet body mvpdiff,mvpfet,poly,locali,metal1}
+    } $kind]
+    set scale [expr {[cif scale out] * 1.0}]
+    dict for {key layer} $layers {
+        select clear
+        diobiquad::set_box $cell
+        select area $layer
+        dict set device $key [lmap v [select bbox] {diobiquad::snap [expr {$v * $scale}]}]
+    }
+    select clear
+    return $device
+}
+
+# Move a measured device so that the box under key starts at x y.
+proc diobiquad::place {device key x y} {
+    lassign [dict get $device $key] left bottom
+    set dx [diobiquad::snap [expr {$x - $left}]]
+    set dy [diobiquad::snap [expr {$y - $bottom}]]
+    lassign [dict get $device cell] cell_left cell_bottom
+    select cell [dict get $device instance]
+    move to [diobiquad::snap [expr {$cell_left + $dx}]]um [diobiquad::snap [expr {$cell_bottom + $dy}]]um
+    select clear
+    foreach key {cell gate body} {
+        lassign [dict get $device $key] x1 y1 x2 y2
+        dict set device $key [lmap v [list [expr {$x1 + $dx}] [expr {$y1 + $dy}] \
+            [expr {$x2 + $dx}] [expr {$y2 + $dy}]] {diobiquad::snap $v}]
+    }
+    return $device
 }

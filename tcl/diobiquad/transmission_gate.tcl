@@ -14,36 +14,44 @@ proc diobiquad::transmission_gate {args} {
         if {[instance list exists ${name}_$side] ne ""} {
             error "$caller: parameter -name is \"$name\", but the edit cell already holds an instance ${name}_$side"
         }
+        if {[lsearch -exact [property guard_rings] ${name}_${side}_ring] >= 0} {
+            error "$caller: parameter -name is \"$name\", but the edit cell already holds a guard ring ${name}_${side}_ring"
+        }
     }
     lassign $origin x0 y0
 
     # device row
     # The gate contact sits on top only, which leaves the space between the
-    # diffusion and the lower guard ring free for the source and drain straps.
-    # Each device is generated to the right of everything in the cell and
-    # measured there, so that no neighbour enters the measurement.
-    select top cell
-    set spare [diobiquad::snap [expr {max([lindex [diobiquad::box_um] 2], $x0) + 10}]]
-    set device [list w $w l $l nf $fingers guard 1 topc 1 botc 0]
-    diobiquad::set_box [list $spare $y0 $spare $y0]
-    magic::gencell sky130::sky130_fd_pr__nfet_g5v0d10v5 ${name}_n {*}$device viagl 100
-    set nfet [diobiquad::transmission_gate_device ${name}_n mvnmos mvpsubdiff]
-    diobiquad::set_box [list $spare $y0 $spare $y0]
-    magic::gencell sky130::sky130_fd_pr__pfet_g5v0d10v5 ${name}_p {*}$device viagr 100
-    set pfet [diobiquad::transmission_gate_device ${name}_p mvpmos mvnsubdiff]
+    # diffusion and the lower side of the guard ring free for the source and
+    # drain straps.
+    set device [list w $w l $l nf $fingers guard 0 topc 1 botc 0]
+    set nfet [diobiquad::device nfet ${name}_n $device]
+    set pfet [diobiquad::device pfet ${name}_p $device]
 
     # align the gates, pfet to the right of the nfet
-    set below_n [expr {[lindex [dict get $nfet gate] 1] - [lindex [dict get $nfet cell] 1]}]
-    set below_p [expr {[lindex [dict get $pfet gate] 1] - [lindex [dict get $pfet cell] 1]}]
+    # The reaches are those of the guard rings beyond each body, to the tap
+    # edge of the nfet ring and to the n-well edge of the pfet ring.
+    namespace upvar ::diobiquad::ring spacing spacing nwell_over_ntap nwell_over_ntap
+    set reach_n [expr {[dict get $spacing psub] + 0.29}]
+    set reach_p [expr {[dict get $spacing nwell] + 0.29}]
+    set below_n [expr {[lindex [dict get $nfet gate] 1] - [lindex [dict get $nfet body] 1] + $reach_n}]
+    set below_p [expr {[lindex [dict get $pfet gate] 1] - [lindex [dict get $pfet body] 1] \
+        + $reach_p + $nwell_over_ntap}]
     set gate_bottom [diobiquad::snap [expr {$y0 + max($below_n, $below_p)}]]
-    set nfet_width [expr {[lindex [dict get $nfet cell] 2] - [lindex [dict get $nfet cell] 0]}]
-    set nfet [diobiquad::transmission_gate_place $nfet $x0 [expr {$gate_bottom - $below_n}]]
+    # the metal1 rail on the left reaches 0.005 um beyond the tap
+    set nfet [diobiquad::place $nfet body [expr {$x0 + $reach_n + 0.005}] \
+        [expr {$gate_bottom - $below_n + $reach_n}]]
 
-    # The n-well of the pfet may touch the p-well marker of the nfet, but its
-    # n+ ring counts as diffusion in the well and must keep 0.76 um from the
-    # p+ ring of the nfet, hence the extra 0.25 um.
-    set pfet [diobiquad::transmission_gate_place $pfet [expr {$x0 + $nfet_width + 0.25}] \
-        [expr {$gate_bottom - $below_p}]]
+    # the n+ ring keeps 0.76 um from the p+ ring (diff/tap.20)
+    set pfet [diobiquad::place $pfet body \
+        [expr {[lindex [dict get $nfet body] 2] + $reach_n + 0.76 + $reach_p}] \
+        [expr {$gate_bottom - $below_p + $reach_p + $nwell_over_ntap}]]
+
+    # guard rings, supply rails on the outer sides
+    set ring_n [diobiquad::guard_ring -name ${name}_n_ring -kind psub -box [dict get $nfet body] \
+        -net vss -rails left]
+    set ring_p [diobiquad::guard_ring -name ${name}_p_ring -kind nwell -box [dict get $pfet body] \
+        -net vdd -rails right]
     set gate_top [lindex [dict get $nfet gate] 3]
 
     # contact columns of each device, drains on even and sources on odd columns
@@ -88,15 +96,8 @@ proc diobiquad::transmission_gate {args} {
             $left [expr {$gate_top + 0.16}] $right [expr {$gate_top + 0.48}]]
     }
 
-    # supply terminals on the outer sides of the two rings
-    # Each box widens the metal1 that the device generator put over the ring
-    # side, so that a via fits.
-    lassign [dict get $nfet ring] left bottom - top
-    set vss_box [diobiquad::transmission_gate_paint metal1 [expr {$left + 0.145 - 0.16}] \
-        [expr {$bottom + 0.17}] [expr {$left + 0.145 + 0.16}] [expr {$top - 0.17}]]
-    lassign [dict get $pfet ring] - bottom right top
-    set vdd_box [diobiquad::transmission_gate_paint metal1 [expr {$right - 0.145 - 0.16}] \
-        [expr {$bottom + 0.17}] [expr {$right - 0.145 + 0.16}] [expr {$top - 0.17}]]
+    set vss_box [dict get $ring_n left box]
+    set vdd_box [dict get $ring_p right box]
 
     set strap_bottom [expr {$via_y - 0.18}]
     set strap_top [expr {$via_y + 0.18}]
@@ -126,39 +127,6 @@ proc diobiquad::transmission_gate {args} {
     dict set terminals vss [diobiquad::terminal vss metal1 $vss_box]
     dict set terminals vdd [diobiquad::terminal vdd metal1 $vdd_box]
     return $terminals
-}
-
-# Measure a freshly generated device: its cell box, the union of its gates
-# and the outer edge of its guard ring, all in um.
-proc diobiquad::transmission_gate_device {instance gate ring} {
-    select cell $instance
-    set cell [diobiquad::box_um]
-    set device [dict create instance $instance cell $cell]
-    foreach {key layer} [list gate $gate ring $ring] {
-        select clear
-        diobiquad::set_box $cell
-        select area $layer
-        set scale [expr {[cif scale out] * 1.0}]
-        dict set device $key [lmap v [select bbox] {diobiquad::snap [expr {$v * $scale}]}]
-    }
-    select clear
-    return $device
-}
-
-# Move a measured device so that its cell box starts at x y.
-proc diobiquad::transmission_gate_place {device x y} {
-    select cell [dict get $device instance]
-    move to [diobiquad::snap $x]um [diobiquad::snap $y]um
-    select clear
-    lassign [dict get $device cell] left bottom
-    set dx [expr {$x - $left}]
-    set dy [expr {$y - $bottom}]
-    foreach key {cell gate ring} {
-        lassign [dict get $device $key] x1 y1 x2 y2
-        dict set device $key [lmap v [list [expr {$x1 + $dx}] [expr {$y1 + $dy}] \
-            [expr {$x2 + $dx}] [expr {$y2 + $dy}]] {diobiquad::snap $v}]
-    }
-    return $device
 }
 
 # A via1 centred on x y, with metal1 widened across and metal2 along y.

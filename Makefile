@@ -2,10 +2,10 @@ PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 
-CELLS := transmission_gate_demo differential_pair_demo buffer
+CELLS := transmission_gate_demo differential_pair_demo guard_ring_demo buffer
 PACKAGE := $(wildcard tcl/diobiquad/*.tcl)
 
-.PHONY: all layouts netlists test clean
+.PHONY: all layouts netlists guard_rings test clean
 .DELETE_ON_ERROR:
 
 all: layouts netlists
@@ -26,7 +26,14 @@ build/netlist/%.spice: netlist/%.spice design/sizes.tcl design/check_sizes.tcl
 	tclsh design/check_sizes.tcl $< design/sizes.tcl
 	cp $< $@
 
-test: all
+guard_rings: $(CELLS:%=build/rules/%.guard_ring)
+
+build/rules/%.guard_ring: build/gds/%.gds rules/guard_ring_check.py
+	@mkdir -p build/rules
+	python3 rules/guard_ring_check.py $< --top $* >$@.log 2>&1 || { cat $@.log; exit 1; }
+	@mv $@.log $@
+
+test: all guard_rings
 	bash tests/run
 	signoff run signoff/biquad_lpf.toml
 

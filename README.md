@@ -15,7 +15,7 @@ Every device is a `sky130_fd_pr__nfet_g5v0d10v5`,
 | Magic 8.3 with the sky130A tech files under `$PDK_ROOT` | layouts, extraction |
 | Netgen | LVS |
 | ngspice 45 | benches |
-| KLayout | DRC |
+| KLayout and its Python module | DRC, the guard-ring rule check |
 | tclsh 8.6, python3 with NumPy | measurement scripts, ratio study, tests |
 | `signoff` | sign-off of every check |
 
@@ -24,7 +24,7 @@ Every device is a `sky130_fd_pr__nfet_g5v0d10v5`,
 ## Commands
 
     make         # every layout into build/gds/ and every checked netlist into build/netlist/
-    make test    # the project's tests, then signoff run signoff/biquad_lpf.toml
+    make test    # the guard-ring rule on every cell, the project's tests, then signoff run signoff/biquad_lpf.toml
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. A last
 line of `SIGNOFF OPEN` means every failing item is listed in
@@ -41,6 +41,7 @@ returns a dictionary of its terminals (net, layer and box in um).
 | --- | --- |
 | `diobiquad::transmission_gate` | an nfet and a pfet g5v0d10v5 of equal size, wired as a switch or an inverter |
 | `diobiquad::differential_pair` | an interdigitated common-centroid nfet pair with a matched load pair (nfet diodes, pfet diodes or pfet mirror), optionally in isolated p-wells |
+| `diobiquad::guard_ring` | a closed p+ substrate ring, n-well ring with n+ tap, or deep n-well ring around a box |
 
 ## Repository
 
@@ -51,6 +52,7 @@ returns a dictionary of its terminals (net, layer and box in um).
 | `netlist/` | hand SPICE netlists, the sources for LVS |
 | `design/` | `sizes.tcl`, the device sizes and MIM unit counts that netlists, benches and layouts follow, `write_capacitors.tcl`, which writes the benches' capacitors from it, the capacitor ratio study and the buffer trade |
 | `bench/` | ngspice decks and their Tcl measurement scripts |
+| `rules/` | `guard_ring_check.py`, the guard-ring rule check that `make test` runs on every cell's GDS |
 | `signoff/` | `biquad_lpf.toml` (the sign-off configuration), the locked `biquad_lpf.limits.toml`, `buffer.toml` (the buffer's benches and rows), `crossings.toml` (crossing corners, run outside CI) and `pending` |
 | `doc/` | primitive reference, buffer, ratio study, buffer trade, crossings and the design review table |
 | `tests/` | `run` (the test driver), `cases/`, `fixtures/`, `faults/`, `misses` |

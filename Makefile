@@ -2,7 +2,9 @@ PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 
-CELLS := transmission_gate_demo differential_pair_demo guard_ring_demo buffer
+CELLS := transmission_gate_demo differential_pair_demo guard_ring_demo capacitor_array_demo buffer
+# cells with MOS gates, which the guard-ring rule checks
+RING_CELLS := $(filter-out capacitor_array_demo,$(CELLS))
 PACKAGE := $(wildcard tcl/diobiquad/*.tcl)
 
 .PHONY: all layouts netlists guard_rings test clean
@@ -26,7 +28,7 @@ build/netlist/%.spice: netlist/%.spice design/sizes.tcl design/check_sizes.tcl
 	tclsh design/check_sizes.tcl $< design/sizes.tcl
 	cp $< $@
 
-guard_rings: $(CELLS:%=build/rules/%.guard_ring)
+guard_rings: $(RING_CELLS:%=build/rules/%.guard_ring)
 
 build/rules/%.guard_ring: build/gds/%.gds rules/guard_ring_check.py
 	@mkdir -p build/rules

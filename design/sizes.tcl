@@ -34,3 +34,6 @@ set capacitors {
     unit  {w 6.28 l 6.28}
     count {cs1 6 cs2 5 cs3 4 hold 4 ci1 8 ci3 22 ci2 12 ci4 2}
 }
+
+# the demonstration array holds the core's capacitors in the same units
+dict set sizes capacitor_array_demo unit [dict merge [dict get $capacitors unit] {fingers 1}]

@@ -265,3 +265,32 @@ added). Their findings 6 to 10 are entered here as 12 to 16.
      - Rows ``buffer_thd`` and ``buffer_thd_mismatch`` at -64 dB in
        ``signoff run``; the trade of ``design/buffer_trade.py`` against
        the same budget.
+
+Findings of the capacitor array
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 26 8 26 22
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 17
+     - The routing of the capacitor array moves the ratios
+     - In the extracted ``capacitor_array_demo`` Ci1 of the P half reads
+       711.5 fF and Cs1 562.3 fF against 661.5 fF and 496.1 fF on the
+       schematic, so Ci1/Cs1 is 1.2653 instead of 1.3333 (-5.1%). The
+       top-plate nets carry 32 fF (YBP) to 278 fF (XBP) of wiring, and the
+       array takes 24,532 um2 against the 7,800 um2 of the budget.
+     - major
+     - The units are to be solved again with the capacitances of the
+       extracted array, as the plan requires, and the channels kept
+       narrower or the top-plate tracks shielded where a ratio moves by
+       more than the bands allow. The filter core layout is not drawn yet.
+     - ``signoff sim signoff/biquad_lpf.toml capacitor_ratio --corner tt``
+       (figure ``ratio``); the re-solve waits for the filter core
+       (``release:netlist:biquad_core``).

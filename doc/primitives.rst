@@ -3,10 +3,10 @@ Primitive reference
 
 The generators form the Tcl package ``diobiquad`` in ``tcl/diobiquad/``.
 They run inside Magic with the sky130A technology and use Magic's own sky130
-device generators for the transistors. Each generator takes named
+device generators for the transistors and the MIM capacitor. Each generator takes named
 parameters, checks all of them before it draws, draws into the current edit
 cell and returns a dictionary of its terminals. A terminal is a dictionary
-with the keys ``net``, ``layer`` (``metal1`` or ``metal2``) and ``box``
+with the keys ``net``, ``layer`` (``metal1``, ``metal2`` or ``metal3``) and ``box``
 (``{llx lly urx ury}`` in um), large enough for a via, so an assembly script
 can route to it without reading geometry. A bad parameter raises a Tcl
 error that names the parameter and its accepted range, and nothing is drawn.
@@ -255,6 +255,142 @@ The differential pair and the buffer draw their rings with the same
 procedures, ``diobiquad::ring::tap``, ``diobiquad::ring::rail`` and
 ``diobiquad::ring::isolation``, on rings placed by their own rows.
 
+capacitor_array
+---------------
+
+A grid of equal ``sky130_fd_pr__cap_mim_m3_1`` units that realises a list
+of capacitors with a common centroid, surrounded by rings of dummy units.
+The unit is generated once by Magic's device generator and placed at every
+site. Its lower plate is metal3 and its top plate (capm) is reached from
+metal4 through via3.
+
+Each entry of ``-capacitors`` is either ``{name count top lower}`` or, for
+a differential capacitor, ``{name count {first second}}``. A differential
+capacitor is split into two halves of ``count / 2`` units, ``<name>p`` with
+its top plate on the first net and ``<name>n`` with its top plate on the
+second, and each half is placed as a capacitor of its own.
+
+.. code-block:: tcl
+
+   diobiquad::capacitor_array -name cap -w 6.28 -l 6.28 -rings 1 \
+       -capacitors {{cs1p 6 S1P VSS} {ci1p 8 XAP L1P} {ci2 12 {YAP YAN}}}
+
+Placement
+~~~~~~~~~
+
+The units of every capacitor are point symmetric about the centre site of
+the grid, so each centroid lies on the centre. The inner grid has an odd
+number of rows and columns. Of the grids that hold every unit, the one with
+the smallest estimated outline is taken, and outlines more than twice as
+long as they are wide are tried last. A grid on which the odd counts find
+no free sites is widened by two columns, twice at most.
+
+Even counts are placed as pairs of sites mirrored through the centre. The
+pairs are handed out ring by ring from the centre outwards, each going to
+the capacitor that has placed the smallest share of its pairs, so every
+capacitor is spread over the whole array. Odd counts are placed first:
+
+* A capacitor of one unit takes the centre site. Only one such capacitor is
+  accepted.
+* Any other odd count takes three sites whose centroid is the centre, for
+  example (-2, 0), (1, 1) and (1, -1) in site pitches, and the rest in
+  mirror pairs.
+* The two halves of a differential capacitor of two units take the sites on
+  either side of the centre. The capacitor as a whole is centred, and the
+  centroid of each half is one site pitch off the centre.
+
+Sites that no capacitor takes hold dummies, so a grid with no single unit
+has a dummy at its centre.
+
+Routing
+~~~~~~~
+
+Rows are paired around horizontal routing channels, the last row alone
+when the row count is odd. A channel carries one metal4 track for every net
+that the units of its two rows use. Each unit has two stubs into its
+channel:
+
+* The top plate is taken up on metal4 across the edge of the lower plate,
+  down to metal3 through via3 beyond the clearance, and up to its track
+  through a second via3.
+* The lower plate continues as a metal3 stub up to its track.
+
+The units below and above a channel use different stub columns, so no two
+stubs of different nets cross. Metal3 buses at the sides of the array join
+each net's tracks through via3. Nets that are only top plates have their
+buses on the left. Lower plate nets, the nets of differential capacitors and
+the dummy net have theirs on the right. Each track runs from its bus to the
+farthest unit that needs it.
+
+Magic's rules keep metal3 of another net 1.34 um from capm (capm.11). Since
+capm lies 0.2 um inside the lower plate, neighbouring plates are placed
+1.2 um apart, and metal3 in a channel starts 1.2 um beyond the plate edge.
+A channel is 3.58 um high plus 0.74 um for each track. Tracks and stubs are
+0.44 um wide with 0.3 um spacing.
+
+Dummies have both plates on ``-dummy_net``, and LVS drops them as shorted
+devices. Magic extracts 3.97 fF between the plates of each 6.28 um unit
+beside the MIM device itself, which is counted in the wiring capacitance of
+the cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Range
+     - Default
+   * - ``-name``, ``-origin``
+     - as above
+     - required, ``{0 0}``
+   * - ``-w``, ``-l``
+     - 2 to 30, the capm size of one unit
+     - required
+   * - ``-capacitors``
+     - entries as above, names of letters, digits and underscores used
+       once (the half names included), 1 to 400 units each, an even count
+       for a differential capacitor and two different nets
+     - required
+   * - ``-rings``
+     - 0 to 2 rings of dummy units
+     - 1
+   * - ``-dummy_net``
+     - a net name
+     - ``VSS``
+
+.. list-table::
+   :header-rows: 1
+
+   * - Terminal
+     - Layer
+     - Box
+   * - one per net, named after the net
+     - ``metal3``
+     - the net's bus at the side of the array
+
+Ratio and mismatch
+~~~~~~~~~~~~~~~~~~
+
+``bench/capacitor_ratio.sp`` reads Ci1 and Cs1 of the P half of
+``capacitor_array_demo`` as the current into each top plate held at ac
+ground while only its own lower plate is driven at 10 kHz, and prints
+their ratio. On the schematic the ratio is 1.3333 (8 units over 6). The
+extracted array gives 711.5 fF and 562.3 fF, a ratio of 1.2653, 5.1% low,
+because the routing adds 18 fF to Ci1 and 42 fF to Cs1 beside the 3.97 fF
+of each unit (``signoff sim signoff/biquad_lpf.toml capacitor_ratio
+--corner tt``). The ratios of the filter are therefore to be solved again
+with the extracted array.
+
+The row ``capacitor_ratio_mismatch`` holds the spread of the ratio over 30
+mismatch samples of the extracted array at tt to a sigma/mean of at most
+0.0067. Each section's f0 moves by about half the error of its ratios, and
+1% of the bandwidth row is given to capacitor mismatch at three sigma,
+which allows 2% of ratio error at three sigma. The kit's model gives each
+unit a relative sigma of 0.0047 over the square root of its effective area
+((6.28 + 0.15) um squared), 0.073%, so the ratio of 8 units to 6 units has
+a sigma of 0.073% times the square root of 1/8 + 1/6, 0.040%. The 30
+samples give 0.038% (``signoff sim signoff/biquad_lpf.toml
+capacitor_ratio --samples 30 --corner tt``).
+
 Demonstration cells
 -------------------
 
@@ -278,10 +414,16 @@ for DRC, LVS and extraction by ``signoff run signoff/biquad_lpf.toml``.
      - an nfet in an isolated p-well (body B3), an nfet in a ``psub`` ring
        on VSS and a pfet in an ``nwell`` ring on VDD
      - S1 D1 G1 S2 D2 G2 S3 D3 G3 B3 VDD VSS
+   * - ``capacitor_array_demo``
+     - the filter's capacitors of both halves from ``design/sizes.tcl``,
+       with ci2 and ci4 split between the halves, and one dummy ring
+     - S1P S2P S3P XAP L1P XBP L3P OUTP, the same with N, YAP YAN YBP YBN
+       VSS
 
 ``tests/cases/transmission_gate_params.tcl``,
-``tests/cases/differential_pair_params.tcl`` and
-``tests/cases/guard_ring_params.tcl`` call each generator with bad
+``tests/cases/differential_pair_params.tcl``,
+``tests/cases/guard_ring_params.tcl`` and
+``tests/cases/capacitor_array_params.tcl`` call each generator with bad
 parameters and check that each call fails with the parameter named and
 leaves the cell empty. The guard ring cases also sample the centre line of
 one ring of each kind for a gap.

@@ -1,6 +1,6 @@
 namespace eval diobiquad {
     variable grid 0.005
-    namespace export transmission_gate differential_pair guard_ring
+    namespace export transmission_gate differential_pair guard_ring capacitor_array
 }
 
 # named parameters
@@ -14,6 +14,7 @@ namespace eval diobiquad {
 #   point check {}             {x y} in um
 #   box   check {}             {llx lly urx ury} in um, of non-zero size
 #   sides check {choice ...}   a list of distinct choices, at least one
+#   list  check {}             a Tcl list, checked by the generator
 # A value given as "" for a parameter without a default is an error.
 proc diobiquad::options {caller spec arglist} {
     set names {}
@@ -85,6 +86,11 @@ proc diobiquad::options {caller spec arglist} {
             sides {
                 if {![diobiquad::is_subset $value $check]} {
                     error "$caller: parameter -$name is \"$value\", accepted: a list of distinct values from [join $check {, }]"
+                }
+            }
+            list {
+                if {![string is list $value]} {
+                    error "$caller: parameter -$name is \"$value\", accepted: a Tcl list"
                 }
             }
             default {

@@ -17,7 +17,8 @@ proc contents {cell} {
     select area
     set found [what -list]
     select clear
-    return [list {*}[lrange $found 0 2] [cellname list children $cell]]
+    # Magic lists the instances in no fixed order, so each part is sorted.
+    return [list {*}[lmap part [lrange $found 0 2] {lsort $part}] [lsort [cellname list children $cell]]]
 }
 
 proc names_parameter {message parameter} {

@@ -40,7 +40,8 @@ returns a dictionary of its terminals (net, layer and box in um).
 | Generator | Draws |
 | --- | --- |
 | `diobiquad::transmission_gate` | an nfet and a pfet g5v0d10v5 of equal size, wired as a switch or an inverter |
-| `diobiquad::differential_pair` | an interdigitated common-centroid nfet pair with a matched load pair (nfet diodes, pfet diodes or pfet mirror), optionally in isolated p-wells |
+| `diobiquad::differential_pair` | an interdigitated common-centroid nfet pair, or a pair of single segments on a shared source, with a matched load pair (nfet diodes, pfet diodes or pfet mirror), optionally in isolated p-wells |
+| `diobiquad::capacitor_array` | a common-centroid array of `cap_mim_m3_1` units with dummy rings, each capacitor routed to its top-plate and lower-plate nets |
 | `diobiquad::guard_ring` | a closed p+ substrate ring, n-well ring with n+ tap, or deep n-well ring around a box |
 
 ## Repository
@@ -53,6 +54,6 @@ returns a dictionary of its terminals (net, layer and box in um).
 | `design/` | `sizes.tcl`, the device sizes and MIM unit counts that netlists, benches and layouts follow, `write_capacitors.tcl`, which writes the benches' capacitors from it, the capacitor ratio study and the buffer trade |
 | `bench/` | ngspice decks and their Tcl measurement scripts |
 | `rules/` | `guard_ring_check.py`, the guard-ring rule check that `make test` runs on every cell's GDS |
-| `signoff/` | `biquad_lpf.toml` (the sign-off configuration), the locked `biquad_lpf.limits.toml`, `buffer.toml` (the buffer's benches and rows), `crossings.toml` (crossing corners, run outside CI) and `pending` |
+| `signoff/` | `biquad_lpf.toml` (the sign-off configuration), the locked `biquad_lpf.limits.toml`, `buffer.toml` (the buffer's benches and rows), `capacitor_array.toml` (the array's ratio bench), `crossings.toml` (crossing corners, run outside CI) and `pending` |
 | `doc/` | primitive reference, buffer, ratio study, buffer trade, crossings and the design review table |
 | `tests/` | `run` (the test driver), `cases/`, `fixtures/`, `faults/`, `misses` |

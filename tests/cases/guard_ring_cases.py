@@ -111,13 +111,17 @@ def deep_ring(case, a, tap=True, well=True, tap_kind="n"):
         ring(case, tap_kind, a + NTAP_OVER_RING)
 
 
-def nfet(a, kind="p", with_ring=True, with_gap=False):
-    case = Case()
-    device(case, "n")
+def device_ring(case, kind, a, with_ring, with_gap):
     if with_ring:
         ring(case, kind, a)
         if with_gap:
             gap(case, a)
+
+
+def nfet(a, kind="p", with_ring=True, with_gap=False):
+    case = Case()
+    device(case, "n")
+    device_ring(case, kind, a, with_ring, with_gap)
     return case
 
 
@@ -125,20 +129,14 @@ def pfet(a, kind="n", with_ring=True, with_gap=False):
     case = Case()
     device(case, "p")
     nwell_around(case, max(a, 1.0))
-    if with_ring:
-        ring(case, kind, a)
-        if with_gap:
-            gap(case, a)
+    device_ring(case, kind, a, with_ring, with_gap)
     return case
 
 
 def isolated(a, kind="p", with_ring=True, with_gap=False, deep_tap=True, deep_well=True, deep_gap=False):
     case = Case()
     device(case, "n")
-    if with_ring:
-        ring(case, kind, a)
-        if with_gap:
-            gap(case, a)
+    device_ring(case, kind, a, with_ring, with_gap)
     deep_ring(case, a, tap=deep_tap, well=deep_well)
     if deep_gap:
         gap(case, a + NTAP_OVER_RING)

@@ -294,3 +294,115 @@ Findings of the capacitor array
      - ``signoff sim signoff/biquad_lpf.toml capacitor_ratio --corner tt``
        (figure ``ratio``); the re-solve waits for the filter core
        (``release:netlist:biquad_core``).
+
+Review of the resized buffer and capacitors
+-------------------------------------------
+
+The sizing of this round (one-segment pair of W 0.75 um and L 8.5 um,
+13 tail fingers, 83 fF units with unequal counts) was given with the
+requirements and the plan to a reviewer that had no part in it. Its runs
+used the schematic buffer, ideal phases and no mismatch, in copies of the
+project. The findings are entered as 18 to 23.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 26 8 26 22
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 18
+     - The wiring of the extracted capacitor array is left out of the
+       ratio study, the core fixture and the ratio bench
+     - In the extracted ``capacitor_array_demo`` L3 to XB carries 138 fF
+       (7.6% of Ci3), YAP to YAN 108 fF (11% of Ci2) and YBP to YBN 17 fF
+       (10% of Ci4). XA couples to XB by 26 to 28 fF, and the halves are
+       not alike (L3N to YAP 30.7 fF against 6.4 fF for L3P to YAN). With
+       that netlist in place of the fixture's capacitors the core's
+       bandwidth rose from 10.37 to 10.71 kHz at tt and reached 10.78 kHz
+       at slow_cold, the attenuation fell to 31.7 dB at fast_hot, and the
+       held output at fast_hot went from -57.1 to -55.0 dB with a second
+       harmonic of -67.5 dB.
+     - major
+     - Route the array so that L1 and S3 share no channel with XA and XB
+       and the halves are mirror images, give the period model a coupling
+       matrix between nodes, and solve the units again with the extracted
+       array. The ratio bench is to report the wiring between nets as well.
+     - Open, with the filter core layout: core_response and
+       buffer_switched on the extracted array at the three corners
+       (``release:netlist:biquad_core``, ``release:layout:biquad_lpf``).
+   * - 19
+     - The units place the poles only at the switched capacitance they
+       were solved with
+     - The units were solved at 16.6 fF per buffer input. At the 20 fF of
+       the extracted buffer with its switches, the period model gives
+       section B a Q of 1.216 at tt and 1.148 at fast_hot with low MIM,
+       outside 3% of 1.307, and the attenuation falls by about 0.17 dB per
+       fF. With 8.4 fF more at each buffer input, 10 fF at XA, YA, XB and
+       YB and 20 fF at the output, the core gave 9.54 kHz and 31.9 dB at
+       fast_hot (model 9.58 kHz and 32.1 dB).
+     - minor
+     - Solve the units with the switched capacitance of the extracted
+       buffer and the filter's route. Above 17.4 fF no ratios place the
+       poles exactly, so either the accepted section Q is stated with a
+       row for it or the switched capacitance is cut.
+     - Open: the ratio study at the extracted value and core_response on
+       the extracted filter.
+   * - 20
+     - The supply row closes only if the clock ring meets a budget not yet
+       measured
+     - The trade leaves 0.19 uA beyond the ring's 1.5 uA at fast_hot. One
+       inverter driven by 20 ns CLK edges at ff, 125 C and 3.6 V into
+       10 fF draws 0.36 uA at W 0.42 um and L 0.5 um, 0.69 uA at W 1 um and
+       0.046 uA at W 0.42 um and L 4 um. The core also needs the unions
+       phase 1 or 3 and phases 2 to 4 (P13 and P234), which the ring must
+       make and drive.
+     - major
+     - A long-channel CLK input stage, and the whole ring measured at
+       fast_hot before the thirteenth tail finger is kept. The fallback is
+       half the reference share per buffer (about 0.3 uA at fast_hot).
+     - Open: the ring bench with its supply row at fast_hot and 20 ns
+       edges (``release:netlist:clock_ring``), and ``distortion.supply_ua``
+       with the real ring.
+   * - 21
+     - The per-pass budget does not predict the held output
+     - At fast_hot the passes (-92.4, -65.1, -65.5 and -65.9 dB) add in
+       phase to -55.8 dB and the held output is -57.1 dB. At
+       fast_hot_low_supply they add to -52.3 dB and the held output is
+       -53.8 dB, -53.1 dB with the parasitics of finding 19. With the array
+       of finding 18 about 1 dB would remain there (estimated, not run).
+     - major
+     - Budget the held output of the core directly at the corners and
+       crossings (about -56 dB) in place of four times the pass, and run
+       the crossings with the extracted array.
+     - Open: a held-output THD figure of buffer_switched with its row,
+       and the filter's distortion bench with 8 samples.
+   * - 22
+     - The loaded-bandwidth bench is lighter than B1's real load
+     - ``bench/buffer.sp`` loads the buffer with 0.4 pF, and B1 drives Cs2
+       (415 fF) with the junctions of its three switches, about 5% more.
+       The bench keeps 1.56 MHz against the 0.93 MHz row.
+     - note
+     - Load the bench with Cs2 and its switches.
+     - Open: ``buffer_bandwidth`` with the new load.
+   * - 23
+     - The plan's budget table gives the earlier capacitors
+     - The plan gives 133.3 fF units and 3 units per Cs. The sizes file
+       holds 83 fF units with Cs1, Cs2 and Cs3 of 6, 5 and 4.
+     - note
+     - The plan's budget table is to follow the sizes file; the plan is
+       not held in this repository.
+     - ``tests/cases/test_ratio_study.py`` keeps the sizes file and the
+       study's report together.
+
+Checked in this review with no fault found: Ci4 of two units (half a unit
+more or less moves the bandwidth by 0.7%, and the two halves sit on either
+side of the array's centre), the unequal Cs in the phase plan (the hold of
+4 units equals Cs3, and the dc gain was -0.02 to -0.12 dB in every run),
+the 20 fF load on the hold, and the study's model of the switched charge,
+which agreed with the transistor core within 0.5%. The model assumes that
+the buffer inputs open before the lower plates are released, which the
+phase plan does not enforce and the fixture does on the same edge.

@@ -55,3 +55,8 @@ foreach {name phase input output} $passes {
     }
 }
 puts [format "thd_db = %.2f" $worst]
+
+# held output, sampled where the hold stops tracking B2, against its own
+# fundamental
+set held [sampled::sample $time $hold [phase_ends $start 4]]
+puts [format "held_thd_db = %.2f" [sampled::thd_db $held 1]]

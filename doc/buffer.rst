@@ -144,7 +144,8 @@ fits the output to the input, and reports the harmonics 2 to 9 of the
 residual against the fitted fundamental. Settling that depends on the
 previous sample is linear and lands on the fundamental, so the harmonics
 are the pass's own distortion. The worst of the four passes is
-``thd_db``.
+``thd_db``. The held output, sampled where the hold stops tracking B2, gives
+``held_thd_db`` against its own fundamental.
 
 ``bench/core_response.sp`` applies a 0.2 V differential step to the same
 fixture. Its post script ``bench/held_response.tcl`` takes the held output
@@ -175,8 +176,9 @@ over the pair's p-well.
 
 The distortion of ``bench/buffer_passes.tcl`` is checked in
 ``tests/cases/test_buffer_passes.tcl`` against data with a known third
-harmonic of -60 dB, which it reads within 0.05 dB, and against data that
-is wrong 30 ns after each sampling instant, which it must not read. The
+harmonic of -60 dB, which it reads within 0.05 dB for the pass and for the
+held output, and against data that is wrong 30 ns after each sampling
+instant, which it must not read. The
 response of ``bench/held_response.tcl`` is checked in
 ``tests/cases/test_held_response.tcl`` against sampled first- and
 second-order sections in closed form.
@@ -238,6 +240,13 @@ and fast_hot. Their limits come from the filter's budgets.
      - Four passes can add in phase, 12 dB. Each is held 14 dB below the
        filter's -50 dB, which leaves 2 dB for mismatch, the real clock and
        extraction. buffer_thd_mismatch runs 8 mismatch samples at tt.
+   * - core_held_thd
+     - ``buffer_switched.held_thd_db``
+     - at most -56 dB
+     - The held output of the core against the filter's -50 dB, with 6 dB
+       kept for mismatch, the real clock and the parasitics of the
+       capacitor array, which cost about 2 dB at fast_hot in the review's
+       run (``doc/design_review.rst``, findings 18 and 21).
    * - core_bandwidth
      - ``core_response.bandwidth_khz``
      - 9 to 11 kHz
@@ -294,6 +303,10 @@ worst pass.
      - -68.6
      - -66.3
      - -65.0
+   * - THD, held output (dB)
+     - -61.4
+     - -61.0
+     - -56.8
    * - core bandwidth (kHz)
      - 10.21
      - 10.37

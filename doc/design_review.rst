@@ -378,8 +378,10 @@ project. The findings are entered as 18 to 23.
      - Budget the held output of the core directly at the corners and
        crossings (about -56 dB) in place of four times the pass, and run
        the crossings with the extracted array.
-     - Open: a held-output THD figure of buffer_switched with its row,
-       and the filter's distortion bench with 8 samples.
+     - Row ``core_held_thd`` (figure ``held_thd_db`` of buffer_switched,
+       at most -56 dB) at tt, slow_cold and fast_hot on the extracted
+       buffer, -61.4, -61.0 and -56.8 dB. Open: the crossings with the
+       extracted array and the filter's distortion bench with 8 samples.
    * - 22
      - The loaded-bandwidth bench is lighter than B1's real load
      - ``bench/buffer.sp`` loads the buffer with 0.4 pF, and B1 drives Cs2

@@ -50,6 +50,7 @@ check hand_third_harmonic [expr {$status == 0 && abs([dict get $figures thd_b2_s
 check hand_worst_is_that_pass [expr {$status == 0 && abs([dict get $figures thd_db] + 60.0) < 0.05}]
 check hand_gain [expr {$status == 0 && abs([dict get $figures gain_b2_section_b] - 0.99) < 1e-4}]
 check clean_pass_low [expr {$status == 0 && [dict get $figures thd_b1_section_a_db] < -150}]
+check hand_held_output [expr {$status == 0 && abs([dict get $figures held_thd_db] + 60.0) < 0.05}]
 
 # the worst pass, in both orders
 write_data $path [dict create 1 {1 1.778e-3} 2 {} 3 {} 4 {4 1e-3}]
@@ -64,6 +65,7 @@ write_data $path [dict create 1 {} 2 {} 3 {1 1e-3} 4 {}]
 lassign [run_script $path] status figures
 check phase_three_seen [expr {$status == 0 && abs([dict get $figures thd_b1_section_b_db] + 60.0) < 0.05 \
     && [dict get $figures thd_b1_section_a_db] < -150}]
+check held_output_clean_when_only_phase_three_distorts [expr {$status == 0 && [dict get $figures held_thd_db] < -150}]
 
 # data that stops 1 ns short of the last sampling instant fails; data
 # that reaches it runs

@@ -22,3 +22,13 @@ proc run_script {args} {
     }
     return [list $status $figures $output]
 }
+
+# a case file in the test's work folder
+proc write {name text} {
+    global work
+    set path [file join $work $name]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}

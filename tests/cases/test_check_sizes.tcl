@@ -21,15 +21,6 @@ Xtail_1 T B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1.0 L=2.0
 .ends
 }
 
-proc write {name text} {
-    global work
-    set path [file join $work $name]
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-    return $path
-}
-
 proc status {netlist sizes} {
     global script
     return [catch {exec tclsh $script $netlist $sizes 2>@1}]

@@ -75,30 +75,21 @@ with tempfile.TemporaryDirectory() as folder:
     inside = ring_at(DISTANCE - 0.05)
     past = ring_at(DISTANCE + 0.05)
 
-    # nfet on the substrate in a p+ ring
-    passes("nfet_clean", written("nfet_clean", cases.nfet(CLEAN)))
-    fails("nfet_ring_removed", written("nfet_removed", cases.nfet(CLEAN, with_ring=False)),
-          "no closed p+ tap ring")
-    fails("nfet_ring_gap", written("nfet_gap", cases.nfet(CLEAN, with_gap=True)), "no closed p+ tap ring")
-    passes("nfet_ring_just_inside_distance", written("nfet_inside", cases.nfet(inside)))
-    fails("nfet_ring_just_past_distance", written("nfet_past", cases.nfet(past)),
-          f"{DISTANCE + 0.05:.2f} um, more than {DISTANCE:g} um")
-    fails("nfet_ring_wrong_type", written("nfet_wrong", cases.nfet(CLEAN, kind="n")),
-          "no closed p+ tap ring around it (the closed ring is n+)", absent=None)
+    # nfet on the substrate in a p+ ring, pfet in an n-well with an n+ ring on it
+    for name, make, own, other in (("nfet", cases.nfet, "p", "n"), ("pfet", cases.pfet, "n", "p")):
+        missing = f"no closed {own}+ tap ring"
+        passes(f"{name}_clean", written(f"{name}_clean", make(CLEAN)))
+        fails(f"{name}_ring_removed", written(f"{name}_removed", make(CLEAN, with_ring=False)), missing)
+        fails(f"{name}_ring_gap", written(f"{name}_gap", make(CLEAN, with_gap=True)), missing)
+        passes(f"{name}_ring_just_inside_distance", written(f"{name}_inside", make(inside)))
+        fails(f"{name}_ring_just_past_distance", written(f"{name}_past", make(past)),
+              f"{DISTANCE + 0.05:.2f} um, more than {DISTANCE:g} um")
+        fails(f"{name}_ring_wrong_type", written(f"{name}_wrong", make(CLEAN, kind=other)),
+              f"{missing} around it (the closed ring is {other}+)", absent=None)
     case = cases.nfet(CLEAN)
     case.shapes["licon"] &= cases.db.Region(cases.box(-1, -1, 1, 1))
     fails("nfet_ring_without_contacts", written("nfet_uncontacted", case), "no closed p+ tap ring")
 
-    # pfet in an n-well with an n+ ring on it
-    passes("pfet_clean", written("pfet_clean", cases.pfet(CLEAN)))
-    fails("pfet_ring_removed", written("pfet_removed", cases.pfet(CLEAN, with_ring=False)),
-          "no closed n+ tap ring")
-    fails("pfet_ring_gap", written("pfet_gap", cases.pfet(CLEAN, with_gap=True)), "no closed n+ tap ring")
-    passes("pfet_ring_just_inside_distance", written("pfet_inside", cases.pfet(inside)))
-    fails("pfet_ring_just_past_distance", written("pfet_past", cases.pfet(past)),
-          f"{DISTANCE + 0.05:.2f} um, more than {DISTANCE:g} um")
-    fails("pfet_ring_wrong_type", written("pfet_wrong", cases.pfet(CLEAN, kind="p")),
-          "no closed n+ tap ring around it (the closed ring is p+)", absent=None)
     case = cases.pfet(CLEAN)
     case.shapes["nwell"] = cases.db.Region(cases.box(-CLEAN - 1, -CLEAN - 1, CLEAN - 1, CLEAN + 1))
     fails("pfet_ring_off_its_nwell", written("pfet_off_well", case), "no closed n+ tap ring")

@@ -5,15 +5,6 @@ file mkdir $work
 
 source [file join [file dirname [info script]] check.tcl]
 
-proc write {name text} {
-    global work
-    set path [file join $work $name]
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-    return $path
-}
-
 proc slurp {path} {
     set channel [open $path r]
     set text [read $channel]

@@ -5,6 +5,8 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 CELLS := transmission_gate_demo differential_pair_demo guard_ring_demo capacitor_array_demo buffer
 # cells with MOS gates, which the guard-ring rule checks
 RING_CELLS := $(filter-out capacitor_array_demo,$(CELLS))
+# cells with a hand netlist and no layout yet
+SCHEMATIC_CELLS := clock_ring biquad_core biquad_lpf
 PACKAGE := $(wildcard tcl/diobiquad/*.tcl)
 
 .PHONY: all layouts netlists guard_rings test clean
@@ -21,12 +23,20 @@ build/gds/%.gds: layout/%.tcl layout/build.tcl design/sizes.tcl $(PACKAGE)
 		|| { tail -20 build.log; exit 1; }
 	@test -s $@
 
-netlists: $(CELLS:%=build/netlist/%.spice)
+netlists: $(CELLS:%=build/netlist/%.spice) $(SCHEMATIC_CELLS:%=build/netlist/%.spice) build/netlist/core.check
 
 build/netlist/%.spice: netlist/%.spice design/sizes.tcl design/check_sizes.tcl
 	@mkdir -p build/netlist
 	tclsh design/check_sizes.tcl $< design/sizes.tcl
 	cp $< $@
+
+# the core fixture of the benches against biquad_core, and the ring's
+# phases against the core's in biquad_lpf
+CORE_SOURCES := bench/core_fixture.spice bench/core_capacitors.spice netlist/biquad_core.spice netlist/biquad_lpf.spice
+build/netlist/core.check: $(CORE_SOURCES) netlist/clock_ring.spice design/check_core.tcl
+	@mkdir -p build/netlist
+	tclsh design/check_core.tcl $(CORE_SOURCES) >$@.log 2>&1 || { cat $@.log; exit 1; }
+	@mv $@.log $@
 
 guard_rings: $(RING_CELLS:%=build/rules/%.guard_ring)
 

@@ -6,7 +6,7 @@ set sample_fraction 0.375
 set spacing_tolerance 1e-4
 set least_step 1e-6
 set input_tolerance 1e-3
-set step_clearance 0.125
+set step_clearance 0.1
 set drift_window 12
 set least_after 40
 set decay_window 20
@@ -58,7 +58,8 @@ set slope [expr {$step > 0 ? "rising" : "falling"}]
 set step_time [lindex [sampled::crossings $time $input [expr {($initial + $final) / 2.0}] $slope] 0]
 
 # Cs1 takes the input at the end of phase 4, just before phase 1 rises;
-# a step close to that edge would be sampled half way.
+# a step close to that edge would be sampled half way. A step half a CLK
+# period from the CLK edges lies 0.12 of a frame period from phase 1.
 foreach edge $edges {
     if {abs($step_time - $edge) < $step_clearance * $period} {
         sampled::fail [format "%s: the step at %.9g s lies within %g of a period of phase 1 rising at %.9g s" \

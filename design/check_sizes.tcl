@@ -48,19 +48,29 @@ if {[catch {dict size $sizes}]} {
     fail "$sizes_file: sizes is not a dict"
 }
 
+# kit devices of each subcircuit, as {cell {group count ...} ...}
+set cells [dict create]
+set instances [dict create]
 set cell ""
-set counts [dict create]
 foreach line [read_lines $netlist] {
     set words [regexp -all -inline {\S+} $line]
     set keyword [string tolower [lindex $words 0]]
     if {$keyword eq ".subckt"} {
         if {$cell ne ""} {
-            fail "$netlist: more than one .subckt"
+            fail "$netlist: .subckt [lindex $words 1] inside $cell"
         }
         set cell [lindex $words 1]
-        if {![dict exists $sizes $cell]} {
-            fail "$netlist: cell $cell has no entry in $sizes_file"
+        if {[dict exists $cells $cell]} {
+            fail "$netlist: $cell is defined twice"
         }
+        dict set cells $cell [dict create]
+        continue
+    }
+    if {$keyword eq ".ends"} {
+        if {$cell eq ""} {
+            fail "$netlist: .ends outside a .subckt"
+        }
+        set cell ""
         continue
     }
     if {[string index $keyword 0] ne "x" || $cell eq ""} {
@@ -78,11 +88,15 @@ foreach line [read_lines $netlist] {
         }
     }
     if {$model eq ""} {
+        dict set instances $cell 1
         continue
     }
 
+    if {![dict exists $sizes $cell]} {
+        fail "$netlist: cell $cell has no entry in $sizes_file"
+    }
     set name [lindex $words 0]
-    if {![regexp {^[Xx]([A-Za-z]+)_[A-Za-z0-9]+$} $name -> group]} {
+    if {![regexp {^[Xx]([A-Za-z0-9]+)_[A-Za-z0-9]+$} $name -> group]} {
         fail "$netlist: device $name is not named X<group>_<index>"
     }
     if {![dict exists $sizes $cell $group]} {
@@ -101,23 +115,43 @@ foreach line [read_lines $netlist] {
             fail "$netlist: device $name: [string toupper $key]=$value, sizes give $expected"
         }
     }
+    set counts [dict get $cells $cell]
     dict incr counts $group
+    dict set cells $cell $counts
 }
 
-if {$cell eq ""} {
+if {$cell ne ""} {
+    fail "$netlist: $cell has no .ends"
+}
+if {[dict size $cells] == 0} {
     fail "$netlist: no .subckt found"
 }
-if {[dict size $counts] == 0} {
-    fail "$netlist: no kit device found in $cell"
-}
-foreach group [dict keys [dict get $sizes $cell]] {
-    if {![dict exists $counts $group]} {
-        fail "$netlist: group $group of $cell has no device"
+
+# A subcircuit of other cells alone needs no entry in the sizes file.
+dict for {cell counts} $cells {
+    if {[dict size $counts] == 0 && ![dict exists $sizes $cell]} {
+        if {![dict exists $instances $cell]} {
+            fail "$netlist: $cell holds no device and no instance"
+        }
+        puts "$cell: instances of other cells only"
+        continue
     }
-    set count [dict get $counts $group]
-    set fingers [dict get $sizes $cell $group fingers]
-    if {$count % $fingers != 0} {
-        fail "$netlist: group $group has $count devices, not a multiple of $fingers fingers"
+    if {![dict exists $sizes $cell]} {
+        fail "$netlist: cell $cell has no entry in $sizes_file"
     }
-    puts "$cell $group: $count devices agree with $sizes_file"
+    foreach group [dict keys [dict get $sizes $cell]] {
+        if {![dict exists $counts $group]} {
+            fail "$netlist: group $group of $cell has no device"
+        }
+        set count [dict get $counts $group]
+        set entry [dict get $sizes $cell $group]
+        if {[dict exists $entry count] && $count != [dict get $entry count]} {
+            fail "$netlist: group $group of $cell has $count devices, sizes give [dict get $entry count]"
+        }
+        set fingers [dict get $entry fingers]
+        if {$count % $fingers != 0} {
+            fail "$netlist: group $group of $cell has $count devices, not a multiple of $fingers fingers"
+        }
+        puts "$cell $group: $count devices agree with $sizes_file"
+    }
 }

@@ -24,6 +24,22 @@ set sizes {
         tail      {w 4.0 l 4.0 fingers 13}
         reference {w 4.0 l 4.0 fingers 1}
     }
+    clock_ring {
+        input {w 0.42 l 4.0 fingers 1}
+        logic {w 0.42 l 0.5 fingers 1}
+    }
+    ring_flip_flop {
+        logic {w 0.42 l 0.5 fingers 1}
+    }
+    ring_phase {
+        logic  {w 0.42 l 0.5 fingers 1}
+        starve {w 0.42 l 20.0 fingers 1}
+        delay  {w 0.42 l 8.0 fingers 1}
+        weak   {w 0.42 l 4.0 fingers 1}
+    }
+    biquad_core {
+        switch {w 1.0 l 0.5 fingers 1}
+    }
 }
 
 # MIM units of the filter core, sky130_fd_pr__cap_mim_m3_1 of side w by l.
@@ -37,3 +53,12 @@ set capacitors {
 
 # the demonstration array holds the core's capacitors in the same units
 dict set sizes capacitor_array_demo unit [dict merge [dict get $capacitors unit] {fingers 1}]
+
+# the core's units: both halves of the per-half capacitors, and the
+# capacitors between the halves once
+dict for {name count} [dict get $capacitors count] {
+    if {$name ni {ci2 ci4}} {
+        set count [expr {2 * $count}]
+    }
+    dict set sizes biquad_core $name [dict merge [dict get $capacitors unit] [list fingers 1 count $count]]
+}

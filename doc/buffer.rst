@@ -145,7 +145,10 @@ residual against the fitted fundamental. Settling that depends on the
 previous sample is linear and lands on the fundamental, so the harmonics
 are the pass's own distortion. The worst of the four passes is
 ``thd_db``. The held output, sampled where the hold stops tracking B2, gives
-``held_thd_db`` against its own fundamental.
+``held_thd_db`` against its own fundamental. The same run prints
+``core_supply_ua``, the mean current drawn from VDD over the saved 1 ms,
+which is both tails and the reference, since the fixture's phases draw
+nothing from VDD.
 
 ``bench/core_response.sp`` applies a 0.2 V differential step to the same
 fixture. Its post script ``bench/held_response.tcl`` takes the held output
@@ -255,6 +258,11 @@ and fast_hot. Their limits come from the filter's budgets.
      - ``core_response.attenuation_30k_db``
      - at least 30 dB
      - The filter's attenuation row, on the same core.
+   * - core_supply
+     - ``buffer_switched.core_supply_ua``
+     - at most 8.5 uA
+     - The filter's 10 uA supply row less the clock ring's 1.5 uA budget,
+       which the ring's own row holds.
 
 Results
 -------

@@ -25,9 +25,10 @@ Findings of the first review
      - With D1 = NOR(Q2, Q3, Q4) every power-up state falls into a six-state
        loop with two phases high at once.
      - blocker
-     - D1 = NOR(Q1, Q2, Q3). The ring is not built yet.
-     - The ring bench that forces each of the 16 states is not built yet
-       (``release:netlist:clock_ring`` in ``signoff/pending``).
+     - D1 = NOR(Q1, Q2, Q3) in ``netlist/clock_ring.spice``.
+     - Row ``ring_start`` (bench ``clock_ring_start``, the 16 power-up
+       states forced in turn) at three corners on the schematic, in every
+       ``signoff run``. Open: the same on the extracted ring.
    * - 2
      - THD fails with the budgeted buffer tails
      - In the switched filter the 0.5 V differential peak nearly turns off
@@ -169,8 +170,11 @@ Cases of the second review
        datasheet states the output's valid window against it, and benches
        time their samples from it. This changes the ports of the plan and is
        reviewed before the ring is built.
-     - Not built yet. Listed with the ring under
-       ``release:netlist:clock_ring`` in ``signoff/pending``.
+     - FRAME is a port of ``clock_ring`` and ``biquad_lpf``.
+       ``held_response.tcl`` and ``held_distortion.tcl`` time the held
+       samples from it and fail when its edges are not one period apart,
+       and the ring bench fails a FRAME that is not high exactly with
+       phase 1. The datasheet is not written yet.
 
 Second round of the plan review
 -------------------------------
@@ -224,9 +228,11 @@ added). Their findings 6 to 10 are entered here as 12 to 16.
        fingers of finding 12 leave 0.19 uA of the supply row at fast_hot
        with the ring at 1.5 uA, so the ring is held to that budget or the
        reference share of the buffers is halved.
-     - Not built yet: the ring bench with a supply-current row at fast_hot
-       with 20 ns edges (``release:netlist:clock_ring`` in
-       ``signoff/pending``).
+     - Row ``ring_supply`` (a loaded ring on 3.6 V with 20 ns CLK edges,
+       at most 1.5 uA) at three corners on the schematic, 0.80 uA at
+       fast_hot in the single-deck bench
+       (``signoff sim signoff/biquad_lpf.toml clock_ring --schematic
+       --corner fast_hot``). Open: the same on the extracted ring.
    * - 14
      - The CI time budget does not close
      - A transistor ring kept its phase order only with a 1 ns maximum
@@ -241,8 +247,9 @@ added). Their findings 6 to 10 are entered here as 12 to 16.
        CI record of this change.
      - ``tests/cases/test_held_response.tcl`` (a phase 1 that never
        switches or whose edges are not one period apart fails). The
-       filter benches with FRAME and the phase-order check are not built
-       yet (``release:bench:control_scripts``).
+       filter benches time from FRAME but run outside CI, and the
+       phase-order check of the filter benches is open (findings 27
+       and 29).
    * - 15
      - The mismatch rows are judged at tt only
      - A row with samples and no corners runs at tt, so bandwidth, dc gain
@@ -292,8 +299,8 @@ Findings of the capacitor array
        narrower or the top-plate tracks shielded where a ratio moves by
        more than the bands allow. The filter core layout is not drawn yet.
      - ``signoff sim signoff/biquad_lpf.toml capacitor_ratio --corner tt``
-       (figure ``ratio``); the re-solve waits for the filter core
-       (``release:netlist:biquad_core``).
+       (figure ``ratio``); the re-solve waits for the filter core layout
+       (``release:layout:biquad_lpf``).
 
 Review of the resized buffer and capacitors
 -------------------------------------------
@@ -333,7 +340,7 @@ project. The findings are entered as 18 to 23.
        array. The ratio bench is to report the wiring between nets as well.
      - Open, with the filter core layout: core_response and
        buffer_switched on the extracted array at the three corners
-       (``release:netlist:biquad_core``, ``release:layout:biquad_lpf``).
+       (``release:layout:biquad_lpf``).
    * - 19
      - The units place the poles only at the switched capacitance they
        were solved with
@@ -364,9 +371,9 @@ project. The findings are entered as 18 to 23.
      - A long-channel CLK input stage, and the whole ring measured at
        fast_hot before the thirteenth tail finger is kept. The fallback is
        half the reference share per buffer (about 0.3 uA at fast_hot).
-     - Open: the ring bench with its supply row at fast_hot and 20 ns
-       edges (``release:netlist:clock_ring``), and ``distortion.supply_ua``
-       with the real ring.
+     - ``ring_supply`` (finding 13) and ``core_supply`` (finding 30) in
+       every ``signoff run``. Open: ``distortion.supply_ua`` of the whole
+       filter in CI.
    * - 21
      - The per-pass budget does not predict the held output
      - At fast_hot the passes (-92.4, -65.1, -65.5 and -65.9 dB) add in
@@ -408,3 +415,182 @@ the 20 fF load on the hold, and the study's model of the switched charge,
 which agreed with the transistor core within 0.5%. The model assumes that
 the buffer inputs open before the lower plates are released, which the
 phase plan does not enforce and the fixture does on the same edge.
+
+Review of the netlists and the bench plan
+-----------------------------------------
+
+The hand netlists of the filter, the ring bench and the move of the
+filter's response and distortion benches out of CI were reviewed before
+they were committed, with the plan, the locked limits and the team's run
+folders. The reviewer ran the ring with the core at three corners, six core
+bench runs with and without the Cs2 cut, and edited copies of the team's
+filter records.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 26 8 26 22
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 24
+     - CI never simulates the filter that ships
+     - No CI bench holds ``biquad_lpf`` or ``biquad_core``. The core benches
+       run the fixture of ``bench/core_fixture.spice``, so a phase crossed
+       between ring and core in ``biquad_lpf.spice``, or a Cs2 unit on the
+       Cs1 net in ``biquad_core.spice``, passes every check. LVS later
+       compares the layout with the same hand netlists.
+     - blocker
+     - ``design/check_core.tcl`` flattens the fixture and ``biquad_core``
+       and compares every device with its nets, and checks that each net
+       between ring and core in ``biquad_lpf`` joins ports of one name. It
+       runs in ``make netlists``. The core benches cannot instantiate
+       ``biquad_core`` while it has no layout, because signoff then takes
+       the bench as one of ``biquad_core`` and leaves the buffer's rows
+       unmeasured. A short whole-filter bench in CI is open.
+     - ``tests/cases/test_check_core.tcl`` (crossed phases, crossed
+       unions, a moved, turned or resized unit, a switch on the wrong
+       phase, a buffer on the wrong bias net, an extra switch, missing and
+       garbled input). Open: a CI bench of ``biquad_lpf``.
+   * - 25
+     - The wildcard pending row hides every failing row
+     - ``biquad_lpf:spec:*`` covers every spec row of the configuration,
+       so a ring row or a core row that fails ends as SIGNOFF OPEN and CI
+       passes. The ring bench of the single-stage delay gave 8.4 ns at tt
+       and 9.3 ns at fast_hot against the 10 ns row, which CI would have
+       passed.
+     - blocker
+     - The wildcard is dropped and each pending row names one row. The
+       ring's delay is two starving devices in series again (L 20 um and
+       L 8 um).
+     - ``signoff/pending``, and the ring rows in every ``signoff run``.
+   * - 26
+     - The Cs2 cut is caught by a thin margin
+     - On the core bench with the schematic buffer the 20% cut gives
+       8.88 kHz at tt, 9.07 kHz at slow_cold and 8.62 kHz at fast_hot
+       (nominal 10.38, 10.52 and 10.17 kHz), a drop of 14 to 15%. The
+       bandwidth row runs at tt only, so it catches the cut only while the
+       nominal bandwidth at tt stays under about 10.5 kHz, and the
+       extracted array moved it up by about 0.34 kHz in finding 18.
+     - major
+     - Solve the units again with the extracted array so that the nominal
+       bandwidth sits near 10 kHz, and record the catch margin of the
+       fault at each corner.
+     - Open with the filter core layout. In CI the cut is caught on the
+       core bench by ``core_bandwidth`` (fault ``sampling_cap_cut_core``).
+   * - 27
+     - A regular FRAME does not show that the phases were in order
+     - The filter benches record FRAME only. In one response run at tt the
+       held output jumped 1.17 mV for one period with FRAME regular to
+       2e-5 of a period, and a ring run at a loose charge tolerance had one
+       frame of phases in the order 1, 3, 4, 2 with FRAME in place. Placed
+       earlier in the record, the jump moves the attenuation by up to
+       1.16 dB.
+     - major
+     - The filter benches are to record the eight phase signals at the
+       core and fail any period out of order or with a gap under 10 ns,
+       and any motion of the held output between FRAME rising and phase 4.
+     - Open: the control scripts of the filter benches
+       (``release:bench:control_scripts``).
+   * - 28
+     - The settings against the ring's fragility rest on one run
+     - The charge tolerance of 1e-15 was chosen from one 300 us run at
+       fast_hot, about 60 frame periods, judged by FRAME alone. The ring
+       bench ran at the default tolerance.
+     - major
+     - The ring bench runs at the filter benches' settings. A convergence
+       run of 200 frame periods per corner at these settings and at half
+       the step, with the same phase order and edges within 0.1 ns, is
+       still to be made. Flip-flops on two non-overlapping clocks are the
+       design alternative.
+     - Open: the convergence runs.
+   * - 29
+     - The ring bench takes a large part of CI and the filter benches do
+       not fit it
+     - The ring bench of 18 rings in one deck took 12 to 14 minutes a
+       corner on one thread. The filter's response runs took 10.7 to
+       11.1 minutes and a distortion run about 26 minutes, so the locked
+       rows need about 495 CPU minutes against 60 minutes on two cores.
+     - major
+     - The ring bench is split. ``clock_ring`` holds the two loaded rings
+       for 15.7 us and ``clock_ring_start`` runs one ring from each of the
+       16 states in turn, 4.3 to 4.7 CPU minutes a corner together. The
+       filter's rows can be judged on the core with phases rebuilt from a
+       short whole-filter run, with the whole filter at every corner
+       outside CI as the cross-check. Until then the filter benches run
+       outside CI.
+     - The CI time record of this change. Open: the filter benches in CI.
+   * - 30
+     - No CI row holds the supply total
+     - The supply row is pending in CI and no buffer row holds the
+       current. Two more tail fingers in each buffer would put the filter
+       at about 10.1 uA at fast_hot and pass CI.
+     - major
+     - Row ``core_supply``: the mean VDD current of the switched core
+       (both buffers and the reference) at most 8.5 uA, the supply row less
+       the ring's 1.5 uA budget, with the ring's own row beside it.
+     - ``core_supply`` (buffer_switched) and ``ring_supply`` at three
+       corners in every ``signoff run``.
+   * - 31
+     - The outside-CI configuration cannot give a verdict
+     - ``signoff/filter_benches.toml`` takes its name from its file, so no
+       pending row covers it, and its binding rows fail for the missing
+       layout. A fault on ``spec:bandwidth`` cannot turn a passing row into
+       a failing one while the row fails on the clean copy.
+     - major
+     - The configuration is used with ``signoff sim`` for the schematic
+       figures only, and the fault on ``spec:bandwidth`` is entered when
+       the layout exists. The Cs2 cut on the whole filter is run once by
+       hand outside CI.
+     - ``doc/filter_schematic.rst``; ``release:fault:sampling_cap_cut``.
+   * - 32
+     - The pending rows did not say what was run
+     - The rows still called the netlists and the response bench missing,
+       and the document promised figures that did not follow.
+     - minor
+     - Each row names the configuration, the settings and the last figure
+       outside CI.
+     - ``signoff/pending``.
+   * - 33
+     - The filter benches cannot tell which phase FRAME marks
+     - With FRAME moved onto phase 2 or phase 4 the response script gives
+       the same figures, since the output is read where it is held in
+       most phases.
+     - minor
+     - The filter benches are to check that the held output is still from
+       FRAME rising until phase 4 rises.
+     - Open with finding 27. The ring bench fails a FRAME that is not on
+       phase 1.
+   * - 34
+     - The core fixture feeds the buffers differently from biquad_core
+     - The fixture gives each buffer its own 0.25 uA, the core feeds
+       0.5 uA into both reference diodes in parallel, so under mismatch
+       only the core splits the reference by the diodes' mismatch.
+     - minor
+     - The fixture's wiring is compared with the core by
+       ``design/check_core.tcl``, which maps its two reference inputs onto
+       the core's one. The split under mismatch is left to the filter
+       benches.
+     - ``tests/cases/test_check_core.tcl``.
+   * - 35
+     - The filter benches run at a looser tolerance than the core bench
+       needed
+     - The core bench runs at reltol 1e-6 because 1e-5 moved the 30 kHz
+       gain by up to 0.1 dB. The filter benches run at 1e-4, and two runs
+       at slow_cold gave 35.07 and 35.24 dB with steps of 50 and 20 ns.
+     - minor
+     - A convergence pair per bench (half the step and a tenth of the
+       reltol, agreeing within 0.02 kHz and 0.05 dB) before the settings
+       are fixed.
+     - Open with finding 28.
+   * - 36
+     - The listed misses rest on the core at tt
+     - The Cs1 and Cs3 misses are judged on the core bench at tt only, and
+       the Cs2 case repeats the fault's run.
+     - note
+     - The cuts are to be run on the whole filter at every corner outside
+       CI. The Cs2 case stays as the case that the row is known to catch.
+     - Open with finding 26.

@@ -9,6 +9,9 @@ set sizes {
         pair {w 1.0 l 16.0 fingers 2}
         tail {w 1.0 l 2.0 fingers 1}
     }
+    bank {
+        cs1 {w 6.0 l 6.0 fingers 1 count 2}
+    }
 }
 }
 
@@ -44,6 +47,27 @@ check missing_width [expr {[status [write nowidth.spice [string map {"W=1.0 L=2.
 check garbled_width [expr {[status [write garbled.spice [string map {"W=1.0 L=2.0" "W=1.O L=2.0"} $netlist_text]] $sizes] != 0}]
 check unknown_cell [expr {[status [write cell.spice [string map {".subckt demo" ".subckt other"} $netlist_text]] $sizes] != 0}]
 check no_subckt [expr {[status [write empty.spice "* nothing\n"] $sizes] != 0}]
+# several subcircuits in one file, each against its own entry
+set bank_text {
+.subckt bank A VSS
+Xcs1_1 A VSS sky130_fd_pr__cap_mim_m3_1 W=6.0 L=6.0
+Xcs1_2 A VSS sky130_fd_pr__cap_mim_m3_1 W=6.0 L=6.0
+.ends
+.subckt top A B T VSS
+XD A B T VSS demo
+XK A VSS bank
+.ends
+}
+check several_subcircuits [expr {[status [write several.spice $netlist_text$bank_text] $sizes] == 0}]
+check count_short [expr {[status [write short.spice [string map {"Xcs1_2 A VSS sky130_fd_pr__cap_mim_m3_1 W=6.0 L=6.0\n" ""} $netlist_text$bank_text]] $sizes] != 0}]
+check count_over [expr {[status [write over.spice [string map {"Xcs1_2 " "Xcs1_3 A VSS sky130_fd_pr__cap_mim_m3_1 W=6.0 L=6.0\nXcs1_2 "} $netlist_text$bank_text]] $sizes] != 0}]
+check second_cell_checked [expr {[status [write second.spice [string map {"W=6.0 L=6.0\n.ends" "W=6.0 L=5.0\n.ends"} $netlist_text$bank_text]] $sizes] != 0}]
+check device_in_unknown_cell [expr {[status [write device.spice [string map {"XK A VSS bank" "XK A VSS sky130_fd_pr__cap_mim_m3_1 W=6.0 L=6.0"} $netlist_text$bank_text]] $sizes] != 0}]
+check missing_ends [expr {[status [write ends.spice [string range $netlist_text 0 [string last .ends $netlist_text]-1]] $sizes] != 0}]
+check nested_subckt [expr {[status [write nested.spice [string map {".ends\n" ""} $netlist_text]$bank_text] $sizes] != 0}]
+check assembly_only [expr {[status [write assembly.spice ".subckt top A VSS\nXK A VSS bank\n.ends\n"] $sizes] == 0}]
+check empty_subckt [expr {[status [write hollow.spice ".subckt top A VSS\n.ends\n"] $sizes] != 0}]
+
 check missing_netlist [expr {[status [file join $work absent.spice] $sizes] != 0}]
 check missing_sizes [expr {[status [file join $work good.spice] [file join $work absent.tcl]] != 0}]
 check garbled_sizes [expr {[status [file join $work good.spice] [write bad.tcl "set sizes \{demo"]] != 0}]

@@ -321,10 +321,10 @@ check spacing_just_under_runs [succeeded [run_script $path]]
 write_record $path $held 20 shifts [dict create 30 [expr {1.1e-4 * $period}]]
 check spacing_just_over_fails [refused [run_script $path]]
 
-# step just outside and just inside 1/8 of a period before phase 1
-write_record $path $held 20 step_offset [expr {1 - 0.125 - 0.002}]
+# step just outside and just inside 1/10 of a period before phase 1
+write_record $path $held 20 step_offset [expr {1 - 0.1 - 0.002}]
 check step_clear_of_phase_1_runs [succeeded [run_script $path]]
-write_record $path $held 20 step_offset [expr {1 - 0.125 + 0.002}]
+write_record $path $held 20 step_offset [expr {1 - 0.1 + 0.002}]
 check step_near_phase_1_fails [refused [run_script $path]]
 
 # step size 1.1 uV runs, 0.9 uV fails

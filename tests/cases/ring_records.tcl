@@ -1,0 +1,151 @@
+source [file join [file dirname [info script]] check.tcl]
+
+set clock 1.25e-6
+set vdd 3.3
+set clock_edge 20e-9
+set ramp 4e-9
+set fall_delay 2e-9
+set rise_delay 60e-9
+
+# CLK crosses half VDD rising at edge n, the start of CLK period n
+proc edge {n} {
+    global clock
+    return [expr {$clock / 2 + $n * $clock}]
+}
+
+# end of a record of whole CLK periods
+proc finish {periods} {
+    return [expr {[edge $periods] + 0.3e-6}]
+}
+
+proc clk_points {periods} {
+    global clock clock_edge vdd
+    set clk [list 0.0 0.0]
+    for {set n 0} {$n <= $periods} {incr n} {
+        set e [edge $n]
+        lappend clk [expr {$e - $clock_edge / 2}] 0.0 [expr {$e + $clock_edge / 2}] $vdd
+        if {$n < $periods} {
+            lappend clk [expr {$e + $clock / 2 - $clock_edge / 2}] $vdd [expr {$e + $clock / 2 + $clock_edge / 2}] 0.0
+        }
+    }
+    lappend clk [finish $periods] $vdd
+    return $clk
+}
+
+# next power-up state of Q1 to Q4
+proc next_state {state} {
+    lassign $state q1 q2 q3
+    return [list [expr {!($q1 || $q2 || $q3)}] $q1 $q2 $q3]
+}
+
+# states of a ring started in power-up state k, before the first edge and
+# then in each period
+proc forced_states {k periods} {
+    set state [lmap i {0 1 2 3} {expr {($k >> $i) & 1}}]
+    set states [list $state]
+    for {set n 0} {$n < $periods} {incr n} {
+        set state [next_state $state]
+        lappend states $state
+    }
+    return $states
+}
+
+# points of a signal from its level in each period (in units of VDD),
+# the first before edge 0; a change ramps from the edge plus its delay
+proc pwl_points {levels rise fall finish} {
+    global vdd ramp
+    set points [list 0.0 [expr {[lindex $levels 0] * $vdd}]]
+    for {set n 1} {$n < [llength $levels]} {incr n} {
+        set from [lindex $levels [expr {$n - 1}]]
+        set to [lindex $levels $n]
+        if {$to == $from} {
+            continue
+        }
+        set t [expr {[edge [expr {$n - 1}]] + ($to > $from ? $rise : $fall)}]
+        lappend points $t [expr {$from * $vdd}] [expr {$t + $ramp}] [expr {$to * $vdd}]
+    }
+    lappend points $finish [expr {[lindex $levels end] * $vdd}]
+    return $points
+}
+
+# values of points at sorted times, by linear interpolation
+proc pwl_values {points times} {
+    set result {}
+    set i 0
+    set count [expr {[llength $points] / 2}]
+    foreach t $times {
+        while {$i < $count - 2 && [lindex $points [expr {2 * $i + 2}]] <= $t} {
+            incr i
+        }
+        lassign [lrange $points [expr {2 * $i}] [expr {2 * $i + 3}]] t0 v0 t1 v1
+        if {$t <= $t0} {
+            lappend result $v0
+        } elseif {$t >= $t1} {
+            lappend result $v1
+        } else {
+            lappend result [expr {$v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
+        }
+    }
+    return $result
+}
+
+# wrdata text of waves given as points, each vector after its own time
+# column
+proc wrdata_text {waves} {
+    set times {}
+    foreach wave $waves {
+        foreach {t value} $wave {
+            lappend times $t
+        }
+    }
+    set times [lsort -real -unique $times]
+    set columns [lmap wave $waves {pwl_values $wave $times}]
+    set lines {}
+    set i 0
+    foreach t $times {
+        set fields {}
+        foreach column $columns {
+            lappend fields [format %.12e $t] [format %.12e [lindex $column $i]]
+        }
+        lappend lines [join $fields " "]
+        incr i
+    }
+    return "[join $lines \n]\n"
+}
+
+# wrdata commands of a deck with their continuation lines, as a list of
+# file name and vectors
+proc deck_wrdata {deck} {
+    set channel [open $deck r]
+    set lines [split [read $channel] \n]
+    close $channel
+    set commands {}
+    set reading 0
+    foreach line $lines {
+        if {[regexp {^wrdata\s+(\S+)\s+(.*)$} $line -> name rest]} {
+            lappend commands [list $name [regexp -all -inline {\S+} $rest]]
+            set reading 1
+        } elseif {$reading && [regexp {^\+\s*(.*)$} $line -> rest]} {
+            lset commands end 1 [concat [lindex $commands end 1] [regexp -all -inline {\S+} $rest]]
+        } else {
+            set reading 0
+        }
+    }
+    return $commands
+}
+
+# a figure within tolerance of value, from a run that succeeded
+proc near {result name value tolerance} {
+    lassign $result status figures
+    if {$status != 0 || ![dict exists $figures $name]} {
+        return 0
+    }
+    set figure [dict get $figures $name]
+    return [expr {[string is double -strict $figure] && abs($figure - $value) <= $tolerance}]
+}
+
+# a run that failed with a message and printed no figure
+proc refused {result} {
+    lassign $result status figures output
+    return [expr {$status != 0 && [dict size $figures] == 0 && [string trim $output] ne ""}]
+}

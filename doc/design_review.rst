@@ -420,9 +420,10 @@ Review of the netlists and the bench plan
 -----------------------------------------
 
 The hand netlists of the filter, the ring bench and the move of the
-filter's response and distortion benches out of CI were reviewed before
-they were committed, with the plan, the locked limits and the team's run
-folders. The reviewer ran the ring with the core at three corners, six core
+filter's response and distortion benches out of CI were given to a
+reviewer before they were committed, with the plan, the locked limits and
+the team's run folders. The reviewer saw the ring with one starving device
+in each delay stage and the ring bench of 18 rings in one deck. The reviewer ran the ring with the core at three corners, six core
 bench runs with and without the Cs2 cut, and edited copies of the team's
 filter records.
 

@@ -211,36 +211,53 @@ ring as committed, one run per corner without mismatch, by
      - Attenuation at 30 kHz (dB)
      - DC gain (dB)
      - THD (dB)
+     - Supply (uA)
    * - tt
      - 10.378
      - 33.60
      - -0.055
      - -61.4
+     - 7.48
    * - slow_cold
      - 10.568
      - 35.11
      - 0.002
      - -57.6
+     - 5.91
    * - fast_hot
      - 10.157
      - 33.04
      - -0.159
      - -57.4
+     - 9.09
    * - limit
      - 9.0 to 11.0
      - at least 30
      - -3.0 to 0.5
      - at most -50
+     - at most 10
 
 A response run of 555 us took 11.4 to 11.7 minutes of CPU time and a
-distortion run of 1.31 ms 26.6 to 27.0 minutes, with nine simulations
-sharing the machine's eight cores. The mismatch samples of the bandwidth,
-dc_gain and thd rows were not run.
+distortion run of 1.31 ms 27.6 to 28.1 minutes, with up to nine
+simulations sharing the machine's eight cores. The mismatch samples of the
+bandwidth, dc_gain and thd rows were not run.
 
-The core with ideal phases and the schematic buffer gives 10.37 kHz and
-33.69 dB at tt (``signoff sim signoff/biquad_lpf.toml core_response
---schematic --samples 0 --corner tt``), within 0.01 kHz and 0.1 dB of the
-whole filter.
+Each figure was compared once with a second simulation. The core with
+ideal phases and the schematic buffer gives 10.37 kHz and 33.69 dB at tt
+(``signoff sim signoff/biquad_lpf.toml core_response --schematic
+--samples 0 --corner tt``), within 0.01 kHz and 0.1 dB of the whole
+filter. The supply current of the core with ideal phases
+(``core_supply_ua`` of ``buffer_switched`` on the schematic) is 8.31 uA at
+fast_hot, and with the ring's 0.80 uA at 3.6 V it makes 9.11 uA against
+the 9.09 uA of the whole filter. At tt the core's 6.91 uA and the ring's
+0.67 uA at 3.6 V make 7.58 uA against 7.48 uA, the ring running at 3.3 V
+there. The held output of the core with ideal phases (``held_thd_db``)
+is -62.9, -63.0 and -57.1 dB at tt, slow_cold and fast_hot, within 1.5 dB
+of the whole filter at tt and fast_hot but 5.4 dB better at slow_cold.
+The core bench reads the hold at the end of phase 4, while it still
+tracks B2, and the filter bench reads it held, after the hold switch has
+opened. That the charge of the hold switch accounts for the difference at
+slow_cold is the first candidate and has not been run.
 
 Capacitor cuts
 --------------
@@ -272,7 +289,8 @@ at tt (``bash tests/cases/test_capacitor_cuts.sh``) the nominal core gives
 
 The whole-filter figure of the Cs2 cut comes from a copy of the project
 with ``tests/faults/sampling_cap_cut.patch`` applied and the response
-command above at tt.
+command above at tt. In the fault run of CI (``sampling_cap_cut_core``)
+the core bench gave 8.36 to 8.88 kHz over the three corners.
 
 Ring figures on the schematic
 -----------------------------

@@ -182,9 +182,12 @@ Where the benches run
 
 The ring benches and their rows (``signoff/clock_ring.toml``) run in CI. The
 response and distortion benches of ``biquad_lpf`` are in
-``signoff/filter_benches.toml``, which adds them and the Cs2 fault on
-``spec:bandwidth`` to the sign-off configuration and is run outside CI with
-``signoff sim`` and ``signoff run``. The locked rows need 11 runs of each
+``signoff/filter_benches.toml``, which adds them to the sign-off
+configuration and is run outside CI with ``signoff sim`` for the schematic
+figures. Its verdict is not used, since the filter's rows fail there for
+the missing layout. The Cs2 fault on ``spec:bandwidth`` cannot turn a
+passing row into a failing one for the same reason, and is entered with
+the layout. The locked rows need 11 runs of each
 bench (three corners and eight samples at tt), which at the cost above is
 several CPU hours, against the 60 minutes on two cores that CI has. Until
 the benches fit that budget the filter's binding rows stay in

@@ -25,15 +25,16 @@ build/gds/%.gds: layout/%.tcl layout/build.tcl design/sizes.tcl $(PACKAGE)
 
 netlists: $(CELLS:%=build/netlist/%.spice) $(SCHEMATIC_CELLS:%=build/netlist/%.spice) build/netlist/core.check
 
-build/netlist/%.spice: netlist/%.spice design/sizes.tcl design/check_sizes.tcl
+build/netlist/%.spice: netlist/%.spice design/sizes.tcl design/check_sizes.tcl design/spice_lines.tcl
 	@mkdir -p build/netlist
 	tclsh design/check_sizes.tcl $< design/sizes.tcl
 	cp $< $@
 
 # the core fixture of the benches against biquad_core, and the ring's
 # phases against the core's in biquad_lpf
-CORE_SOURCES := bench/core_fixture.spice bench/core_capacitors.spice netlist/biquad_core.spice netlist/biquad_lpf.spice
-build/netlist/core.check: $(CORE_SOURCES) netlist/clock_ring.spice design/check_core.tcl
+CORE_SOURCES := bench/core_fixture.spice bench/core_capacitors.spice netlist/biquad_core.spice \
+	netlist/clock_ring.spice netlist/biquad_lpf.spice
+build/netlist/core.check: $(CORE_SOURCES) design/check_core.tcl design/spice_lines.tcl
 	@mkdir -p build/netlist
 	tclsh design/check_core.tcl $(CORE_SOURCES) >$@.log 2>&1 || { cat $@.log; exit 1; }
 	@mv $@.log $@

@@ -13,31 +13,10 @@ set path [sampled::data_path $argv held_distortion.txt]
 lassign [sampled::read_wrdata $path 3] time columns
 lassign $columns held frame supply
 
-set low [tcl::mathfunc::min {*}$frame]
-set high [tcl::mathfunc::max {*}$frame]
-if {$high <= $low} {
-    sampled::fail "$path: FRAME never switches"
-}
-set edges [sampled::crossings $time $frame [expr {($low + $high) / 2.0}] rising]
-if {[llength $edges] < 2} {
-    sampled::fail "$path: FRAME rises [llength $edges] times, at least 2 needed"
-}
-set period [expr {([lindex $edges end] - [lindex $edges 0]) / ([llength $edges] - 1)}]
-foreach earlier [lrange $edges 0 end-1] later [lrange $edges 1 end] {
-    if {abs($later - $earlier - $period) > $spacing_tolerance * $period} {
-        sampled::fail [format "%s: FRAME rises at %.9g s and %.9g s, not one period (%.9g s) apart" \
-            $path $earlier $later $period]
-    }
-}
+lassign [sampled::periodic_edges $path $time $frame FRAME $spacing_tolerance] edges period
 
 # the last whole tone period of samples, and the frame periods they span
-set instants {}
-foreach edge $edges {
-    set t [expr {$edge + $sample_fraction * $period}]
-    if {$t <= [lindex $time end]} {
-        lappend instants $t
-    }
-}
+set instants [sampled::instants_after $edges $period $sample_fraction [lindex $time end]]
 if {[llength $instants] < $samples} {
     sampled::fail "$path: [llength $instants] held samples, $samples needed"
 }

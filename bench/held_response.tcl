@@ -22,30 +22,8 @@ lassign $columns held input phase
 
 # clock period from the rising edges of phase 1
 # A spacing off by 1e-4 of the period moves the bandwidth by 1 Hz.
-set low [tcl::mathfunc::min {*}$phase]
-set high [tcl::mathfunc::max {*}$phase]
-if {$high <= $low} {
-    sampled::fail "$path: phase 1 never switches"
-}
-set edges [sampled::crossings $time $phase [expr {($low + $high) / 2.0}] rising]
-if {[llength $edges] < 2} {
-    sampled::fail "$path: [llength $edges] rising edge of phase 1, at least 2 needed"
-}
-set period [expr {([lindex $edges end] - [lindex $edges 0]) / ([llength $edges] - 1)}]
-foreach earlier [lrange $edges 0 end-1] later [lrange $edges 1 end] {
-    if {abs($later - $earlier - $period) > $spacing_tolerance * $period} {
-        sampled::fail [format "%s: phase 1 rises at %.9g s and %.9g s, not one period (%.9g s) apart" \
-            $path $earlier $later $period]
-    }
-}
-
-set instants {}
-foreach edge $edges {
-    set t [expr {$edge + $sample_fraction * $period}]
-    if {$t <= [lindex $time end]} {
-        lappend instants $t
-    }
-}
+lassign [sampled::periodic_edges $path $time $phase "phase 1" $spacing_tolerance] edges period
+set instants [sampled::instants_after $edges $period $sample_fraction [lindex $time end]]
 
 # step size and time from the input
 set initial [lindex $input 0]

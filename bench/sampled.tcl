@@ -192,3 +192,37 @@ proc sampled::dtft_magnitude {values period frequency} {
     }
     return [expr {hypot($re, $im)}]
 }
+
+# rising edges of a clock signal at half its swing and their mean period;
+# fails unless every edge lies within tolerance of a period of the next
+proc sampled::periodic_edges {path time values name tolerance} {
+    set low [tcl::mathfunc::min {*}$values]
+    set high [tcl::mathfunc::max {*}$values]
+    if {$high <= $low} {
+        sampled::fail "$path: $name never switches"
+    }
+    set edges [sampled::crossings $time $values [expr {($low + $high) / 2.0}] rising]
+    if {[llength $edges] < 2} {
+        sampled::fail "$path: $name rises [llength $edges] times, at least 2 needed"
+    }
+    set period [expr {([lindex $edges end] - [lindex $edges 0]) / ([llength $edges] - 1)}]
+    foreach earlier [lrange $edges 0 end-1] later [lrange $edges 1 end] {
+        if {abs($later - $earlier - $period) > $tolerance * $period} {
+            sampled::fail [format "%s: %s rises at %.9g s and %.9g s, not one period (%.9g s) apart" \
+                $path $name $earlier $later $period]
+        }
+    }
+    return [list $edges $period]
+}
+
+# one instant a given fraction of a period after each edge, inside the data
+proc sampled::instants_after {edges period fraction last} {
+    set instants {}
+    foreach edge $edges {
+        set t [expr {$edge + $fraction * $period}]
+        if {$t <= $last} {
+            lappend instants $t
+        }
+    }
+    return $instants
+}

@@ -3,30 +3,13 @@ proc fail {message} {
     exit 1
 }
 
+source [file join [file dirname [info script]] spice_lines.tcl]
+
 # subcircuits of the given files as {name {ports lines}}
 proc read_subckts {paths} {
     set subckts [dict create]
     foreach path $paths {
-        if {[catch {open $path r} channel]} {
-            fail "cannot read $path"
-        }
-        set text [read $channel]
-        close $channel
-        set lines {}
-        foreach line [split $text \n] {
-            set line [string trim $line]
-            if {$line eq "" || [string index $line 0] eq "*"} {
-                continue
-            }
-            if {[string index $line 0] eq "+"} {
-                if {$lines eq ""} {
-                    fail "$path: continuation line before any statement"
-                }
-                lset lines end "[lindex $lines end] [string range $line 1 end]"
-            } else {
-                lappend lines $line
-            }
-        }
+        set lines [read_lines $path]
         set name ""
         foreach line $lines {
             set words [regexp -all -inline {\S+} $line]
@@ -130,10 +113,10 @@ proc census {devices} {
     return $counts
 }
 
-if {[llength $argv] != 4} {
-    fail "usage: check_core.tcl FIXTURE CAPACITORS CORE FILTER"
+if {[llength $argv] != 5} {
+    fail "usage: check_core.tcl FIXTURE CAPACITORS CORE RING FILTER"
 }
-lassign $argv fixture_path capacitors_path core_path filter_path
+lassign $argv fixture_path capacitors_path core_path ring_path filter_path
 
 # the core fixture against the core, ideal clock left out and the two
 # reference inputs of the fixture taken as the core's one
@@ -164,7 +147,11 @@ set filter [read_subckts [list $filter_path]]
 if {![dict exists $filter biquad_lpf]} {
     fail "$filter_path: no subcircuit biquad_lpf"
 }
-set ring_ports [lindex [dict get [read_subckts [list [file join [file dirname $filter_path] clock_ring.spice]]] clock_ring] 0]
+set ring [read_subckts [list $ring_path]]
+if {![dict exists $ring clock_ring]} {
+    fail "$ring_path: no subcircuit clock_ring"
+}
+set ring_ports [lindex [dict get $ring clock_ring] 0]
 set core_ports [lindex [dict get $core biquad_core] 0]
 set joined [dict create]
 foreach words [lindex [dict get $filter biquad_lpf] 1] {

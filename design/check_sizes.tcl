@@ -3,31 +3,7 @@ proc fail {message} {
     exit 1
 }
 
-proc read_lines {path} {
-    if {[catch {open $path r} channel]} {
-        fail "cannot read $path"
-    }
-    set text [read $channel]
-    close $channel
-
-    # join continuation lines, drop comments
-    set lines {}
-    foreach line [split $text \n] {
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "*"} {
-            continue
-        }
-        if {[string index $line 0] eq "+"} {
-            if {$lines eq ""} {
-                fail "$path: continuation line before any statement"
-            }
-            lset lines end "[lindex $lines end] [string range $line 1 end]"
-        } else {
-            lappend lines $line
-        }
-    }
-    return $lines
-}
+source [file join [file dirname [info script]] spice_lines.tcl]
 
 proc equal {a b} {
     return [expr {abs($a - $b) <= 1e-9 + 1e-6 * abs($b)}]

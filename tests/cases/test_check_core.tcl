@@ -17,12 +17,10 @@ set core [slurp [file join $root netlist biquad_core.spice]]
 set filter [slurp [file join $root netlist biquad_lpf.spice]]
 set ring [slurp [file join $root netlist clock_ring.spice]]
 
-# the ring's netlist is read from beside the filter's
 proc status {fixture capacitors core filter} {
-    global script work ring
-    write clock_ring.spice $ring
+    global script ring
     return [catch {exec tclsh $script [write fixture.spice $fixture] [write capacitors.spice $capacitors] \
-        [write core.spice $core] [write biquad_lpf.spice $filter] 2>@1}]
+        [write core.spice $core] [write clock_ring.spice $ring] [write biquad_lpf.spice $filter] 2>@1}]
 }
 proc mutated {text from to} {
     set changed [string map [list $from $to] $text]
@@ -58,7 +56,9 @@ check width_written_alike [expr {[status $fixture $capacitors [string map {"W=1.
 
 # missing and garbled input
 check missing_core_fails [expr {[catch {exec tclsh $script [file join $work fixture.spice] [file join $work capacitors.spice] \
-    [file join $work absent.spice] [file join $work biquad_lpf.spice] 2>@1}] != 0}]
+    [file join $work absent.spice] [file join $work clock_ring.spice] [file join $work biquad_lpf.spice] 2>@1}] != 0}]
+check ring_without_subckt_fails [expr {[catch {exec tclsh $script [file join $work fixture.spice] [file join $work capacitors.spice] \
+    [file join $work core.spice] [write other.spice ".subckt other A\nXA A A model\n.ends\n"] [file join $work biquad_lpf.spice] 2>@1}] != 0}]
 check core_without_ends_fails [expr {[status $fixture $capacitors [mutated $core ".ends" ""] $filter] != 0}]
 check garbled_width_fails [expr {[status $fixture $capacitors [mutated $core "Xswitch_p1n INP P234 S1P VSS sky130_fd_pr__nfet_g5v0d10v5 W=1.0" \
     "Xswitch_p1n INP P234 S1P VSS sky130_fd_pr__nfet_g5v0d10v5 W=1.O"] $filter] != 0}]

@@ -25,6 +25,6 @@ XCORE INP INN OUTP OUTN B1IP B1IN S2P S2N B2IP B2IN S3P S3N IBIAS1 IBIAS2 VDD 0 
 .options method=gear reltol=1e-6
 .control
 tran 10n 655u 150u 10n
-wrdata held_response.txt v(outp)-v(outn) v(inp)-v(inn) v(xcore.p1)
+wrdata held_response.txt v(outp)-v(outn) v(inp)-v(inn) v(xcore.p1) v(xcore.p1) v(xcore.p2) v(xcore.p3) v(xcore.p4)
 .endc
 .end

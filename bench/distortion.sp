@@ -19,6 +19,6 @@ CFRAME FRAME 0 {load}
 .options method=gear reltol=1e-4 chgtol=1e-15
 .control
 tran 10n 1.31m 300u 20n
-wrdata held_distortion.txt v(outp)-v(outn) v(frame) i(vdd)
+wrdata held_distortion.txt v(outp)-v(outn) v(frame) i(vdd) v(xdut.p1) v(xdut.p2) v(xdut.p3) v(xdut.p4)
 .endc
 .end

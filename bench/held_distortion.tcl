@@ -1,37 +1,29 @@
-source [file join [file dirname [info script]] sampled.tcl]
+source [file join [file dirname [info script]] phase_order.tcl]
 
 # The held output is read 3/8 of a period after FRAME rises, in the
 # middle of phase 2, inside the window where the output is valid.
 set sample_fraction 0.375
-set spacing_tolerance 1e-4
 set samples 200
 
 set path [sampled::data_path $argv held_distortion.txt]
 
-# columns: held output (differential), FRAME, current of the VDD source,
-# negative while the source delivers
-lassign [sampled::read_wrdata $path 3] time columns
-lassign $columns held frame supply
+# columns: held output (differential), FRAME, current of the VDD source
+# (negative while the source delivers), P1 to P4
+lassign [sampled::read_wrdata $path 7] time columns
+lassign $columns held frame supply p1 p2 p3 p4
 
-lassign [sampled::periodic_edges $path $time $frame FRAME $spacing_tolerance] edges period
-
-# the last whole tone period of samples, and the frame periods they span
-set instants [sampled::instants_after $edges $period $sample_fraction [lindex $time end]]
-if {[llength $instants] < $samples} {
-    sampled::fail "$path: [llength $instants] held samples, $samples needed"
-}
-set instants [lrange $instants end-[expr {$samples - 1}] end]
+# the last whole tone period of frames
+set frames [phase_order::frames $path $time $frame [list $p1 $p2 $p3 $p4] $samples]
+set frames [lrange $frames end-[expr {$samples - 1}] end]
+set instants [phase_order::instants $path $frames $sample_fraction]
+set period [lindex $frames 0 2]
 set values [sampled::sample $time $held $instants]
 set thd [sampled::thd_db $values 1]
 
-# mean supply current over the same whole periods, by the trapezoid rule
-set first [expr {[lindex $instants 0] - $sample_fraction * $period}]
+# mean supply current over the same frames, by the trapezoid rule
+set first [lindex $frames 0 0]
 set last [expr {$first + $samples * $period}]
 if {$last > [lindex $time end]} {
-    set first [expr {$first - $period}]
-    set last [expr {$last - $period}]
-}
-if {$first < [lindex $time 0]} {
     sampled::fail "$path: the record holds no $samples whole periods of supply current"
 }
 set charge 0.0

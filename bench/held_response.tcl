@@ -1,9 +1,8 @@
-source [file join [file dirname [info script]] sampled.tcl]
+source [file join [file dirname [info script]] phase_order.tcl]
 
-# The held output is read 3/8 of a period after phase 1 rises, in the
+# The held output is read 3/8 of a period after FRAME rises, in the
 # middle of phase 2 and far from every clock edge.
 set sample_fraction 0.375
-set spacing_tolerance 1e-4
 set least_step 1e-6
 set input_tolerance 1e-3
 set step_clearance 0.1
@@ -16,14 +15,15 @@ set corner_drop_db 3.01
 
 set path [sampled::data_path $argv held_response.txt]
 
-# columns: held output, input (both differential), phase 1
-lassign [sampled::read_wrdata $path 3] time columns
-lassign $columns held input phase
+# columns: held output, input (both differential), FRAME, P1 to P4
+lassign [sampled::read_wrdata $path 7] time columns
+lassign $columns held input frame p1 p2 p3 p4
 
-# clock period from the rising edges of phase 1
-# A spacing off by 1e-4 of the period moves the bandwidth by 1 Hz.
-lassign [sampled::periodic_edges $path $time $phase "phase 1" $spacing_tolerance] edges period
-set instants [sampled::instants_after $edges $period $sample_fraction [lindex $time end]]
+# one held sample in the valid window of each whole frame
+set frames [phase_order::frames $path $time $frame [list $p1 $p2 $p3 $p4]]
+set instants [phase_order::instants $path $frames $sample_fraction]
+set edges [lmap whole $frames {lindex $whole 0}]
+set period [lindex $frames 0 2]
 
 # step size and time from the input
 set initial [lindex $input 0]
@@ -40,7 +40,7 @@ set step_time [lindex [sampled::crossings $time $input [expr {($initial + $final
 # period from the CLK edges lies 0.12 of a frame period from phase 1.
 foreach edge $edges {
     if {abs($step_time - $edge) < $step_clearance * $period} {
-        sampled::fail [format "%s: the step at %.9g s lies within %g of a period of phase 1 rising at %.9g s" \
+        sampled::fail [format "%s: the step at %.9g s lies within %g of a period of FRAME rising at %.9g s" \
             $path $step_time $step_clearance $edge]
     }
 }

@@ -2,9 +2,7 @@ source [file join [file dirname [info script]] sampled.tcl]
 
 # The procedures below report faults against the script's globals path
 # (the record read), vdd (its supply level) and time (its time column).
-namespace eval ring {
-    variable decided_fraction 0.1
-}
+namespace eval ring {}
 
 # supply level from the high level of CLK, then the rising edges of CLK
 # and the middles of the whole periods between them
@@ -25,14 +23,7 @@ proc ring::clock_periods {clk} {
 # high, low or neither at one instant
 proc ring::logic_level {what value when} {
     global path vdd
-    variable decided_fraction
-    if {$value > (1 - $decided_fraction) * $vdd} {
-        return 1
-    }
-    if {$value < $decided_fraction * $vdd} {
-        return 0
-    }
-    sampled::fail [format "%s: %s is at %.3g V %s, neither high nor low" $path $what $value $when]
+    return [sampled::logic_level $path $what $value $vdd $when]
 }
 
 # levels of a ring's four phases at the given instants, one list of four

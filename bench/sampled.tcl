@@ -1,4 +1,6 @@
-namespace eval sampled {}
+namespace eval sampled {
+    variable decided_fraction 0.1
+}
 
 proc sampled::fail {message} {
     puts stderr "[file tail $::argv0]: $message"
@@ -215,14 +217,15 @@ proc sampled::periodic_edges {path time values name tolerance} {
     return [list $edges $period]
 }
 
-# one instant a given fraction of a period after each edge, inside the data
-proc sampled::instants_after {edges period fraction last} {
-    set instants {}
-    foreach edge $edges {
-        set t [expr {$edge + $fraction * $period}]
-        if {$t <= $last} {
-            lappend instants $t
-        }
+# 1 above the high band of a supply level, 0 below the low band; a value
+# between the bands fails
+proc sampled::logic_level {path what value vdd when} {
+    variable decided_fraction
+    if {$value > (1 - $decided_fraction) * $vdd} {
+        return 1
     }
-    return $instants
+    if {$value < $decided_fraction * $vdd} {
+        return 0
+    }
+    sampled::fail [format "%s: %s is at %.3g V %s, neither high nor low" $path $what $value $when]
 }

@@ -152,8 +152,10 @@ nothing from VDD.
 
 ``bench/core_response.sp`` applies a 0.2 V differential step to the same
 fixture. Its post script ``bench/held_response.tcl`` takes the held output
-once per period from the rising edges of phase 1, differences the sequence
-into the impulse response and evaluates its DFT times the sinc of the hold.
+once per period from the rising edges of phase 1, which the deck saves as
+FRAME, and checks the order of the four phases as on the filter benches.
+It differences the sequence into the impulse response and evaluates its
+DFT times the sinc of the hold.
 It prints the dc gain, the -3 dB bandwidth and the attenuation from 1 kHz
 to 30 kHz of the held output, so the switched input charge of the
 transistor buffers is in the figure.

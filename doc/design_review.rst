@@ -494,8 +494,13 @@ filter records.
      - The filter benches are to record the eight phase signals at the
        core and fail any period out of order or with a gap under 10 ns,
        and any motion of the held output between FRAME rising and phase 4.
-     - Open: the control scripts of the filter benches
-       (``release:bench:control_scripts``).
+     - Partly closed. Every script of the filter benches checks through
+       ``bench/phase_order.tcl`` that P1 to P4 rise once a frame in order
+       without overlap and reads the held output inside the window from
+       FRAME to P4 (``tests/cases/test_held_response.tcl``,
+       ``test_held_distortion.tcl``). The halves and unions, the 10 ns gap
+       and the held output's motion inside the window are checked by the
+       ring bench only.
    * - 28
      - The settings against the ring's fragility rest on one run
      - The charge tolerance of 1e-15 was chosen from one 300 us run at
@@ -523,7 +528,8 @@ filter records.
        short whole-filter run, with the whole filter at every corner
        outside CI as the cross-check. Until then the filter benches run
        outside CI.
-     - The CI time record of this change. Open: the filter benches in CI.
+     - The CI time record of this change. Open: the filter benches in CI,
+       see findings 37 and 38.
    * - 30
      - No CI row holds the supply total
      - The supply row is pending in CI and no buffer row holds the
@@ -563,8 +569,9 @@ filter records.
      - minor
      - The filter benches are to check that the held output is still from
        FRAME rising until phase 4 rises.
-     - Open with finding 27. The ring bench fails a FRAME that is not on
-       phase 1.
+     - Closed: ``phase_order.tcl`` fails a P1 that rises more than 1/32
+       of a period from FRAME, and FRAME high outside P1
+       (``tests/cases/test_held_response.tcl``).
    * - 34
      - The core fixture feeds the buffers differently from biquad_core
      - The fixture gives each buffer its own 0.25 uA, the core feeds
@@ -595,3 +602,129 @@ filter records.
      - The cuts are to be run on the whole filter at every corner outside
        CI. The Cs2 case stays as the case that the row is known to catch.
      - Open with finding 26.
+
+Review of the filter benches and their share of CI
+---------------------------------------------------
+
+The benches of ``biquad_lpf`` and the plan to run its binding rows outside
+CI, with one response run of the whole filter at tt in CI, went to a
+reviewer with no part in them. The reviewer ran its cases in a copy of the
+project, one simulation at a time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 26 8 26 22
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 37
+     - The plan's CI budget for the filter benches does not hold
+     - The plan gives 12 minutes for 11 response runs of 0.5 ms and 18
+       minutes for 11 distortion runs on two cores. A run of the whole
+       filter costs 0.95 to 1.3 s of one core for each simulated
+       microsecond, so the 22 runs cost about 400 core-minutes against
+       the 120 of a whole CI run on two cores.
+     - major
+     - The binding rows of the filter run outside CI with
+       ``signoff/filter_benches.toml`` and stay pending with their
+       schematic figures. CI holds one response run of the whole filter at
+       tt (``signoff/filter_typical.toml``). The CI time is measured.
+     - Filter benches, section Run lengths and times.
+   * - 38
+     - A split of ring and core would fit CI
+     - Recording the 16 phase lines of a 20 us run of the whole filter,
+       fitting pulse sources to them and driving ``biquad_core`` alone
+       gave 10.380 kHz and -0.047 dB at tt against 10.378 kHz and
+       -0.055 dB, for 75 s of CPU time against 690 s. The same split read
+       the THD 1.7 to 2.1 dB worse than the whole filter (-59.3 against
+       -61.4 dB at tt, -55.9 against -57.6 dB at slow_cold). A repeating
+       PWL of the recorded edges stopped with a time step too small.
+     - major
+     - Not taken for the locked rows: the split drives the core's phase
+       lines from ideal sources, loses the kickback on the phase lines
+       and, on the extracted filter, the coupling of the phase routing,
+       and its THD does not agree. It stays the candidate for a CI
+       stand-in of the thd rows once its edges reproduce the recorded
+       ones.
+     - Open. The whole-filter runs outside CI hold the figures.
+   * - 39
+     - The response step came too early for the mismatch samples
+     - With the step at 150 us the held output still moved by 7.4e-4 to
+       1.5e-3 of the dc response a period before the step in mismatch
+       samples, against the script's 5e-4, so the 8-sample rows failed.
+       The core bench puts its step at 252.5 us for this reason.
+     - major
+     - The step is placed 250 us in and the record is 655 us long.
+     - The eight samples at tt of ``signoff run
+       signoff/filter_benches.toml --only spec`` pass the drift check
+       (Filter benches, section Figures over corners and samples).
+   * - 40
+     - The seven-column records broke the script tests
+     - ``tests/cases/test_held_response.tcl`` gave 29 failures and
+       ``test_held_distortion.tcl`` stopped with a Tcl error, since their
+       records had three columns.
+     - major
+     - The records written by the tests carry FRAME and the four phases,
+       and the scripts check the phase order through
+       ``bench/phase_order.tcl``.
+     - ``tests/cases/test_held_response.tcl``,
+       ``test_held_distortion.tcl``, ``test_phase_order.tcl``.
+   * - 41
+     - CI judges the filter's THD only on the core with ideal phases
+     - At slow_cold the core bench reads -63.0 dB and the whole filter
+       -57.6 dB. On the split at slow_cold the hold switch moves the THD
+       from -55.9 dB to -54.0 dB at W 0.42 um and to -60.0 dB at W 4 um,
+       so a change of the hold path can move the filter's THD by several
+       dB with no CI row seeing it.
+     - major
+     - The distortion rows are judged outside CI on the whole filter. A
+       CI stand-in waits for finding 38.
+     - Open.
+   * - 42
+     - The Cs2 fault on the whole filter is caught by a small margin
+     - The cut gives 8.880 kHz at tt against the 9 kHz limit. It scales
+       the bandwidth by 0.856, so a nominal above 10.52 kHz at tt would
+       let it pass. At slow_cold the nominal of 10.568 kHz would give
+       about 9.04 kHz. The patch is tied to five units of Cs2.
+     - minor
+     - The fault stays on the core bench in CI (``sampling_cap_cut_core``).
+       A fault on the whole filter is not entered in CI, where it would
+       cost another run of the whole filter.
+     - ``release:fault:sampling_cap_cut`` stays pending until the fault
+       on ``spec:bandwidth`` can be judged on the layout.
+   * - 43
+     - Rows pending for their cost can never be released
+     - A binding row held pending because its bench is too slow for CI
+       would stay pending after the layout exists, and the release bars
+       allow no open item.
+     - major
+     - The release is judged with ``signoff run --release`` on the
+       configuration that holds the filter benches, outside CI. The
+       pending rows name the configuration and its last figures.
+     - Open until the layout exists.
+   * - 44
+     - The ring's hold margin
+     - A falling Q waits for its slave's pfet, which CKB drives, so the
+       data change follows the same CKB edge that closes the next master.
+       With 40 fF and 80 fF added on CKB (about three and five times its
+       own load) the order held in all 18 runs at the three corners, the
+       least held-high master node falling from 3.14 V to 1.93 V at tt
+       with 80 fF.
+     - minor
+     - None needed on the schematic. The ring's layout is to keep CKB
+       skew between the flip-flops well inside that margin.
+     - A ring row on the least held-high master node with the ring's
+       layout.
+   * - 45
+     - The outside-CI configuration repeats the CI runs
+     - ``signoff/filter_benches.toml`` includes the sign-off
+       configuration, so ``--only spec`` also runs the buffer, core and
+       ring rows and the tt run of ``filter_response``.
+     - note
+     - Accepted: about 40 core-minutes on top of the filter benches, and
+       the outside-CI run then prints every row.
+     - None.

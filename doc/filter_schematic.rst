@@ -137,7 +137,7 @@ of place in 100 frame periods. A charge tolerance of 1e-13 or a reltol of
 300 us at fast_hot in order at 1.5 times the cost. The filter benches
 therefore run at ``method=gear reltol=1e-4 chgtol=1e-15`` with a maximum
 step of 20 ns, and every measurement script fails when FRAME is not
-periodic or, in the ring bench, when a phase is out of order.
+periodic or a phase is out of order.
 
 Benches
 -------
@@ -157,7 +157,40 @@ and prints ``thd_db`` from harmonics 2 to 9 and ``supply_ua``, the mean
 current drawn from VDD over the same whole periods. The reference current
 is fed from VDD, so it is in that figure, as is the ring.
 
-Both benches load OUTP, OUTN and FRAME with 20 fF.
+``bench/sine.sp`` applies 0.4 Vpp differential at 30 kHz, 10 kHz and
+1 kHz in turn, one run of the deck changed by ``alterparam``, and saves
+each record from 290 us, after the onset of the tone has died away.
+``held_sine.tcl`` takes the whole frames from FRAME and the phases through
+``phase_order::frames``, reads the held output and the input 3/8 of a
+period after each rising edge of FRAME, and divides the output by the
+input in the tone's DFT bin over a coherent window of the last frames.
+The window is 20 frame periods at 30 kHz (three tone periods) and at
+10 kHz (one), and 200 frame periods at 1 kHz. The gain is multiplied by
+the sinc of the hold, as in ``held_response.tcl``, and printed under the
+response bench's names (``gain_1k_db``, ``gain_10k_db``, ``gain_30k_db``
+and ``attenuation_30k_db``). The script fails when the gain over the
+window 20 frame periods earlier differs by more than 0.02 dB, when more
+than 1e-3 of the input lies outside the tone's bin, when the input tone is
+below 1 mV or when phase 4 rises before the held output is read. It is
+checked in ``tests/cases/test_held_sine.tcl`` against records of known
+gain at each tone.
+
+The three benches load OUTP, OUTN and FRAME with 20 fF.
+
+Both benches save FRAME and P1 to P4 after their own vectors, and both
+scripts take their held samples from ``bench/phase_order.tcl``. The rising
+edges of FRAME must lie one period apart within 1e-4 of the period, and
+each whole frame between two of them is checked. In each frame P1 to P4
+rise once and in that order, P1 within 1/32 of a period of FRAME, and each
+phase falls before the next one rises. Levels are judged against the
+highest level of the four phases. A phase counts as on once it leaves the
+band below 10% of that level, and in the middle of each pulse every phase
+and FRAME must lie below 10% or above 90%, with that phase alone high
+and FRAME high only in P1. The held output is read in its valid window, from
+the rising edge of FRAME to the rise of P4 in the same frame, and a sample
+nearer than 1/16 of a period to either end of the window fails. Samples
+are taken in whole frames only, so a frame that the record cuts off is
+not read.
 
 ``bench/clock_ring.sp`` is the ring's own bench. It holds one ring under
 the gate load of the core's 28 switches and 20 fF on FRAME, and a second
@@ -181,7 +214,7 @@ Where the benches run
 ---------------------
 
 The ring benches and their rows (``signoff/clock_ring.toml``) run in CI. The
-response and distortion benches of ``biquad_lpf`` are in
+response, distortion and tone benches of ``biquad_lpf`` are in
 ``signoff/filter_benches.toml``, which adds them to the sign-off
 configuration and is run outside CI with ``signoff sim`` for the schematic
 figures. Its verdict is not used, since the filter's rows fail there for
@@ -245,6 +278,9 @@ distortion run of 1.31 ms 27.6 to 28.1 minutes, with up to nine
 simulations sharing the machine's eight cores. The mismatch samples of the
 bandwidth, dc_gain and thd rows were not run.
 
+Second simulations
+------------------
+
 Each figure was compared once with a second simulation. The core with
 ideal phases and the schematic buffer gives 10.37 kHz and 33.69 dB at tt
 (``signoff sim signoff/biquad_lpf.toml core_response --schematic
@@ -252,15 +288,90 @@ ideal phases and the schematic buffer gives 10.37 kHz and 33.69 dB at tt
 filter. The supply current of the core with ideal phases
 (``core_supply_ua`` of ``buffer_switched`` on the schematic) is 8.31 uA at
 fast_hot, and with the ring's 0.80 uA at 3.6 V it makes 9.11 uA against
-the 9.09 uA of the whole filter. At tt the core's 6.91 uA and the ring's
-0.67 uA at 3.6 V make 7.58 uA against 7.48 uA, the ring running at 3.3 V
-there. The held output of the core with ideal phases (``held_thd_db``)
-is -62.9, -63.0 and -57.1 dB at tt, slow_cold and fast_hot, within 1.5 dB
-of the whole filter at tt and fast_hot but 5.4 dB better at slow_cold.
-The core bench reads the hold at the end of phase 4, while it still
-tracks B2, and the filter bench reads it held, after the hold switch has
-opened. That the charge of the hold switch accounts for the difference at
-slow_cold is the first candidate and has not been run.
+the 9.09 uA of the whole filter. The held output of the core with ideal
+phases (``held_thd_db``) is -62.9, -63.0 and -57.1 dB at tt, slow_cold and
+fast_hot, within 1.5 dB of the whole filter at tt and fast_hot but 5.4 dB
+better at slow_cold. The core bench reads the hold at the end of phase 4,
+while it still tracks B2, and the filter bench reads it held, after the
+hold switch has opened. That the charge of the hold switch accounts for
+the difference at slow_cold is the first candidate and has not been run.
+
+The gains of the response bench at tt were compared once with the tone
+bench, run by
+
+    signoff sim signoff/filter_benches.toml sine --schematic --samples 0 --corner tt
+
+against a response run at tt by the response command
+above. Both figures include the sinc of the hold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Response bench (dB)
+     - Tone bench (dB)
+     - Difference (dB)
+   * - gain at 1 kHz
+     - -0.0466
+     - -0.0407
+     - 0.006
+   * - gain at 10 kHz
+     - -2.4543
+     - -2.4627
+     - -0.008
+   * - gain at 30 kHz
+     - -33.6684
+     - -33.764
+     - -0.096
+   * - attenuation at 30 kHz
+     - 33.622
+     - 33.723
+     - 0.101
+
+Each tone lies within 0.2 dB of the response bench. The largest
+difference is at 30 kHz, where the output is 33.7 dB below the input. The
+tone run of 2.43 ms took 43.4 minutes of CPU time, with up to ten
+simulations sharing the machine's eight cores.
+
+The supply current of the distortion bench at tt was compared once with a
+hand sum of its parts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Current (uA)
+     - Source
+   * - tails of B1 and B2
+     - 6.50
+     - 13 times the 0.25 uA share of the reference in each buffer
+   * - reference
+     - 0.50
+     - IREF of the bench, fed from VDD
+   * - clock ring at 3.3 V
+     - 0.582
+     - ring bench at tt with the budget ring on 3.3 V
+   * - sum
+     - 7.58
+     -
+   * - distortion bench
+     - 7.48
+     - ``supply_ua`` at tt
+
+The ring figure was made by ``signoff sim signoff/biquad_lpf.toml
+clock_ring --schematic --samples 0 --corner tt`` on a copy of the ring
+bench with ``budget_vdd`` at 3.3 V, in 43 s of CPU time. The 0.669 uA at
+3.6 V scaled with the supply would give 0.613 uA.
+
+The sum lies 0.10 uA (1.4%) above the bench, and the difference is in the
+tails. At the operating point each tail sits at 0.226 V and carries
+3.147 uA (``tail_v`` and ``tail_ua`` of ``signoff sim
+signoff/biquad_lpf.toml buffer --schematic --samples 0 --corner tt``),
+3.2% short of 13 times its reference, which brings the sum to 7.38 uA.
+Under the 1 Vpp tone the tail node rises with the larger input and the
+tail current with it (``tail_ratio`` is 0.973 at tt). The core with ideal
+phases draws 6.91 uA for both tails and the reference at tt, and with the
+ring at 3.3 V that makes 7.49 uA, within 0.01 uA of the whole filter.
 
 Capacitor cuts
 --------------

@@ -149,3 +149,63 @@ proc refused {result} {
     lassign $result status figures output
     return [expr {$status != 0 && [dict size $figures] == 0 && [string trim $output] ne ""}]
 }
+
+# a run refused with a message that holds the given words
+proc refused_for {result words} {
+    return [expr {[refused $result] && [string match -nocase "*$words*" [lindex $result 2]]}]
+}
+
+# points of a signal that pulses in each frame. A frame holds a list of
+# pulses, each {rise fall} in seconds after the start of the frame with an
+# optional third element that scales the high level.
+proc pulse_points {starts frames transition high} {
+    set points {}
+    foreach t0 $starts pulses $frames {
+        foreach pulse $pulses {
+            lassign $pulse rise fall scale
+            set level [expr {$scale eq "" ? $high : $scale * $high}]
+            lappend points [expr {$t0 + $rise}] 0.0 [expr {$t0 + $rise + $transition}] $level \
+                [expr {$t0 + $fall}] $level [expr {$t0 + $fall + $transition}] 0.0
+        }
+    }
+    if {[llength $points] == 0} {
+        return [list [lindex $starts 0] 0.0 [lindex $starts end] 0.0]
+    }
+    return $points
+}
+
+# pulses of P1 to P4 in one frame, one a phase a quarter of the period
+# long less a gap at either end
+proc quarter_pulses {period gap transition} {
+    return [lmap k {0 1 2 3} {
+        list [list [expr {$k * $period / 4 + $gap}] [expr {($k + 1) * $period / 4 - $gap - $transition}]]
+    }]
+}
+
+# pulses of a frame whose P4 rises at the given offset, P2 and P3 shared
+# out between the end of P1 and that rise
+proc squeezed_pulses {period gap transition fourth} {
+    set middle [expr {($period / 4 + $fourth) / 2}]
+    return [list [lindex [quarter_pulses $period $gap $transition] 0] \
+        [list [list [expr {$period / 4 + $gap}] [expr {$middle - $gap - $transition}]]] \
+        [list [list [expr {$middle + $gap}] [expr {$fourth - 2 * $gap - $transition}]]] \
+        [list [list $fourth [expr {$period - $gap - $transition}]]]]
+}
+
+# points of P1 to P4 over frames, quarter pulses unless changes (frame
+# number to the pulses of its four phases) gives a frame others
+proc phase_points {starts period gap transition high {changes {}}} {
+    set frames {{} {} {} {}}
+    set n 0
+    foreach t0 $starts {
+        set phases [quarter_pulses $period $gap $transition]
+        if {[dict exists $changes $n]} {
+            set phases [dict get $changes $n]
+        }
+        foreach k {0 1 2 3} {
+            lset frames $k end+1 [lindex $phases $k]
+        }
+        incr n
+    }
+    return [lmap pulses $frames {pulse_points $starts $pulses $transition $high}]
+}

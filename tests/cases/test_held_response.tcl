@@ -4,6 +4,8 @@ set deck [file join $root bench core_response.sp]
 set work [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] test_held_response.[pid]]
 file mkdir $work
 
+source [file join [file dirname [info script]] ring_records.tcl]
+
 set period 5e-6
 set gap 20e-9
 set edge 5e-9
@@ -96,83 +98,64 @@ proc held_sequence {before steps gain step offset} {
     return $result
 }
 
-# Synthetic wrdata of the held output, the input and phase 1, one held
-# value a period. Points lie only around the edges of phase 1, around
-# each sampling instant and across the step. The held output is true
-# within 1 ns of the instant and wrong 30 ns either side of it and at the
-# edges of phase 1, where a script sampling late or early would read.
+# Synthetic wrdata of the held output, the input, FRAME and P1 to P4,
+# one held value a frame, with the phases of one frame more after the
+# last so that every held value lies in a whole frame. FRAME is P1 as on
+# the core bench unless it is made late or flat. The held output is true
+# within 1 ns of the sampling instant and wrong 30 ns either side of it,
+# where a script sampling late or early would read.
 proc write_record {path held before args} {
     global period gap edge vdd sample_fraction start
     set options [dict merge {
-        initial 0.0 final 0.2 step_offset 0.5 shifts {} input_errors {}
-        window_delay 0.0 columns 3 phase_high {} wrong -1.0
+        initial 0.0 final 0.2 step_offset 0.5 shifts {} input_errors {} window_delay 0.0
+        vectors 7 phase_high {} frame_high {} frame_lag 0.0 changes {} wrong -1.0
     } $args]
     dict with options {}
     if {$phase_high eq ""} {
         set phase_high $vdd
     }
-    set step_time Inf
+    if {$frame_high eq ""} {
+        set frame_high $phase_high
+    }
 
-    set channel [open $path w]
-    set lines [list [list $start 0.0 $initial 0.0]]
-    for {set n 0} {$n < [llength $held]} {incr n} {
+    set starts {}
+    for {set n 0} {$n <= [llength $held]} {incr n} {
         set t0 [expr {$start + $n * $period}]
         if {[dict exists $shifts $n]} {
             set t0 [expr {$t0 + [dict get $shifts $n]}]
         }
-        set input_error 0.0
-        if {[dict exists $input_errors $n]} {
-            set input_error [dict get $input_errors $n]
-        }
-        set rise [expr {$t0 + $gap + $edge / 2}]
+        lappend starts $t0
+    }
+    set phases [phase_points $starts $period $gap $edge $phase_high $changes]
+    set first [lindex [quarter_pulses $period $gap $edge] 0 0]
+    set frame_pulse [lmap offset $first {expr {$offset + $frame_lag}}]
+    set frame [pulse_points $starts [lrepeat [llength $starts] [list $frame_pulse]] $edge $frame_high]
+
+    set output [list $start 0.0]
+    set input [list $start $initial]
+    set step_time Inf
+    set n 0
+    foreach t0 [lrange $starts 0 end-1] good $held {
+        set rise [expr {$t0 + $gap + $edge / 2 + $frame_lag}]
         set instant [expr {$rise + $sample_fraction * $period + $window_delay}]
-        set good [lindex $held $n]
-        set points [list \
-            [expr {$t0 + $gap - 1e-9}] $wrong 0.0 \
-            [expr {$t0 + $gap + $edge + 1e-9}] $wrong $phase_high \
-            [expr {$t0 + $period / 4 - $gap - 1e-9}] $wrong $phase_high \
-            [expr {$t0 + $period / 4 - $gap + $edge + 1e-9}] $wrong 0.0 \
-            [expr {$instant - 30e-9}] $wrong 0.0 \
-            [expr {$instant - 1e-9}] $good 0.0 \
-            $instant $good 0.0 \
-            [expr {$instant + 1e-9}] $good 0.0 \
-            [expr {$instant + 30e-9}] $wrong 0.0]
+        lappend output [expr {$instant - 30e-9}] $wrong [expr {$instant - 1e-9}] $good \
+            $instant $good [expr {$instant + 1e-9}] $good [expr {$instant + 30e-9}] $wrong
+        set times [list [expr {$t0 + 1e-9}] [expr {$t0 + $period - 1e-9}]]
         if {$n == $before - 1} {
             set step_time [expr {$rise + $step_offset * $period}]
-            lappend points [expr {$step_time - 1e-9}] $wrong 0.0 [expr {$step_time + 1e-9}] $wrong 0.0
+            lappend times [expr {$step_time - 1e-9}] [expr {$step_time + 1e-9}]
         }
-        set rows {}
-        foreach {t value phase} $points {
-            set input [expr {($t < $step_time ? $initial : $final) + $input_error}]
-            lappend rows [list $t $value $input $phase]
+        set input_error [expr {[dict exists $input_errors $n] ? [dict get $input_errors $n] : 0.0}]
+        foreach t [lsort -real $times] {
+            lappend input $t [expr {($t < $step_time ? $initial : $final) + $input_error}]
         }
-        lappend lines {*}[lsort -real -index 0 $rows]
+        incr n
     }
-    foreach row $lines {
-        lassign $row t value input phase
-        set fields {}
-        foreach v [lrange [list $value $input $phase] 0 [expr {$columns - 1}]] {
-            lappend fields [format %.15e $t] [format %.15e $v]
-        }
-        puts $channel [join $fields " "]
-    }
+
+    set waves [list $output $input $frame {*}$phases]
+    set channel [open $path w]
+    puts -nonewline $channel [wrdata_text [lrange $waves 0 [expr {$vectors - 1}]]]
     close $channel
-}
-
-# a figure within tolerance of value, from a run that succeeded
-proc near {result name value tolerance} {
-    lassign $result status figures
-    if {$status != 0 || ![dict exists $figures $name]} {
-        return 0
-    }
-    set figure [dict get $figures $name]
-    return [expr {[string is double -strict $figure] && abs($figure - $value) <= $tolerance}]
-}
-
-# a run that failed with a message and printed no figure
-proc refused {result} {
-    lassign $result status figures output
-    return [expr {$status != 0 && [dict size $figures] == 0 && [string trim $output] ne ""}]
 }
 
 proc succeeded {result} {
@@ -180,19 +163,20 @@ proc succeeded {result} {
     return [expr {$status == 0 && [dict exists $figures bandwidth_khz]}]
 }
 
-source [file join [file dirname [info script]] check.tcl]
-
 set path [file join $work record.txt]
 
-# the deck writes the columns that the script reads, under the name that
+# the decks write the columns that the script reads, under the name that
 # the script looks for in SIGNOFF_DIR
-set data_name absent.txt
-set vectors {}
-set channel [open $deck r]
-set deck_text [read $channel]
-close $channel
-regexp -line {^wrdata\s+(\S+)\s+(.+)$} $deck_text -> data_name vectors
-check deck_columns [expr {[regexp -all -inline {\S+} $vectors] eq {v(outp)-v(outn) v(inp)-v(inn) v(xcore.p1)}}]
+set commands [deck_wrdata $deck]
+lassign [lindex $commands 0] data_name vectors
+check deck_columns [expr {[llength $commands] == 1 && $vectors eq \
+    {v(outp)-v(outn) v(inp)-v(inn) v(xcore.p1) v(xcore.p1) v(xcore.p2) v(xcore.p3) v(xcore.p4)}}]
+set commands [deck_wrdata [file join $root bench response.sp]]
+check filter_deck_columns [expr {$commands eq [list [list $data_name \
+    {v(outp)-v(outn) v(inp)-v(inn) v(frame) v(xdut.p1) v(xdut.p2) v(xdut.p3) v(xdut.p4)}]]}]
+if {$data_name eq ""} {
+    set data_name absent.txt
+}
 set run_folder [file join $work run]
 file mkdir $run_folder
 set a10 [first_order_pole 10e3]
@@ -319,7 +303,7 @@ set held [held_sequence 20 $fast 1.0 0.2 0.0]
 write_record $path $held 20 shifts [dict create 30 [expr {0.9e-4 * $period}]]
 check spacing_just_under_runs [succeeded [run_script $path]]
 write_record $path $held 20 shifts [dict create 30 [expr {1.1e-4 * $period}]]
-check spacing_just_over_fails [refused [run_script $path]]
+check spacing_just_over_fails [refused_for [run_script $path] "not one period"]
 
 # step just outside and just inside 1/10 of a period before phase 1
 write_record $path $held 20 step_offset [expr {1 - 0.1 - 0.002}]
@@ -343,7 +327,7 @@ check input_error_just_over_fails [refused [run_script $path]]
 write_record $path $held 20 final 0.0
 check no_step_fails [refused [run_script $path]]
 write_record $path $held 20 phase_high 0.0
-check no_phase_1_fails [refused [run_script $path]]
+check no_phase_1_fails [refused_for [run_script $path] "FRAME never switches"]
 
 # held output true only 30 ns away from where the script samples: its
 # figures must come out wrong or be refused
@@ -353,8 +337,85 @@ foreach {name delay} {late_sample_point_seen 30e-9 early_sample_point_seen -30e-
     check $name [expr {!([near $result bandwidth_khz 10.0 0.001] && [near $result dc_gain_db 0.0 1e-3])}]
 }
 
+# phase order on a clean record, then one fault in frame 30 each
+lassign [quarter_pulses $period $gap $edge] one two three four
+lassign [lindex $two 0] two_rise two_fall
+lassign [lindex $three 0] three_rise three_fall
+lassign [lindex $four 0] four_rise four_fall
+proc frame_30 {args} {
+    return [dict create 30 $args]
+}
+write_record $path $held 20
+check clean_phases_run [succeeded [run_script $path]]
+write_record $path $held 20 frame_high 0.0
+check frame_never_rises_fails [refused_for [run_script $path] "FRAME never switches"]
+write_record $path $held 20 changes [frame_30 $one $three $two $four]
+check swapped_phases_fail [refused_for [run_script $path] "P3 rises before P2"]
+set early [list [list [expr {$three_rise - 100e-9}] $three_fall]]
+write_record $path $held 20 changes [frame_30 $one $two $early $four]
+check overlapping_phases_fail [refused_for [run_script $path] "P2 and P3 are on at once"]
+write_record $path $held 20 changes [frame_30 $one $two {} $four]
+check missing_phase_fails [refused_for [run_script $path] "P3 rises 0 times"]
+set twice [list [list $three_rise [expr {$three_rise + 200e-9}]] [list [expr {$three_rise + 400e-9}] $three_fall]]
+write_record $path $held 20 changes [frame_30 $one $two $twice $four]
+check phase_rising_twice_fails [refused_for [run_script $path] "P3 rises 2 times"]
+set long [list [list $four_rise [expr {$period + 200e-9}]]]
+write_record $path $held 20 changes [frame_30 $one $two $three $long]
+check last_phase_into_next_frame_fails [refused_for [run_script $path] "P4 and P1 are on at once"]
+write_record $path $held 20 changes [frame_30 $one [list [list $two_rise $two_fall 0.5]] $three $four]
+check half_level_fails [refused_for [run_script $path] "neither high nor low"]
+write_record $path $held 20 changes [dict create 30 [squeezed_pulses $period $gap $edge [expr {0.3 * $period}]]]
+check sample_after_phase_4_fails [refused_for [run_script $path] "valid window"]
+
+# P3 leaving the low band 1 ns after and 1 ns before P2 enters it
+set touching [expr {$two_fall + 0.8 * $edge}]
+write_record $path $held 20 changes [frame_30 $one $two [list [list [expr {$touching + 1e-9}] $three_fall]] $four]
+check phases_apart_runs [succeeded [run_script $path]]
+write_record $path $held 20 changes [frame_30 $one $two [list [list [expr {$touching - 1e-9}] $three_fall]] $four]
+check phases_touching_fail [refused_for [run_script $path] "P2 and P3 are on at once"]
+
+# a phase high at 0.91 and at 0.89 of the supply in the middle of its pulse
+write_record $path $held 20 changes [frame_30 $one [list [list $two_rise $two_fall 0.91]] $three $four]
+check high_level_0_91_runs [succeeded [run_script $path]]
+write_record $path $held 20 changes [frame_30 $one [list [list $two_rise $two_fall 0.89]] $three $four]
+check high_level_0_89_fails [refused_for [run_script $path] "P2 is at"]
+
+# the supply level is the highest phase, first or last: one pulse at 1.10
+# of the others leaves them above 90% of it, one at 1.12 does not
+lassign [lindex $one 0] one_rise one_fall
+set first_high [list [list $one_rise $one_fall 1.10]]
+set last_high [list [list $four_rise $four_fall 1.10]]
+write_record $path $held 20 changes [frame_30 $first_high $two $three $four]
+check highest_first_1_10_runs [succeeded [run_script $path]]
+write_record $path $held 20 changes [frame_30 $one $two $three $last_high]
+check highest_last_1_10_runs [succeeded [run_script $path]]
+lset first_high 0 2 1.12
+lset last_high 0 2 1.12
+write_record $path $held 20 changes [frame_30 $first_high $two $three $four]
+check highest_first_1_12_fails [refused_for [run_script $path] "neither high nor low"]
+write_record $path $held 20 changes [frame_30 $one $two $three $last_high]
+check highest_last_1_12_fails [refused_for [run_script $path] "neither high nor low"]
+
+# FRAME 150 ns and 160 ns after P1, against 1/32 of a frame (156 ns)
+write_record $path $held 20 frame_lag 150e-9
+check frame_150_ns_late_runs [succeeded [run_script $path]]
+write_record $path $held 20 frame_lag 160e-9
+check frame_160_ns_late_fails [refused_for [run_script $path] "before FRAME"]
+
+# P4 leaving the low band just over and just under 1/16 of a period after
+# the sampling instant
+proc squeezed_frame {margin} {
+    global period gap edge sample_fraction
+    set fourth [expr {($sample_fraction + $margin) * $period + $gap + 0.4 * $edge}]
+    return [dict create 30 [squeezed_pulses $period $gap $edge $fourth]]
+}
+write_record $path $held 20 changes [squeezed_frame 0.0645]
+check window_margin_kept_runs [succeeded [run_script $path]]
+write_record $path $held 20 changes [squeezed_frame 0.0605]
+check window_margin_short_fails [refused_for [run_script $path] "valid window"]
+
 # missing, empty and garbled input
-check missing_file_fails [refused [run_script [file join $work absent.txt]]]
+check missing_file_fails [refused_for [run_script [file join $work absent.txt]] "cannot read"]
 set empty [file join $work empty.txt]
 close [open $empty w]
 check empty_file_fails [refused [run_script $empty]]
@@ -368,9 +429,9 @@ lset fields 3 x
 set channel [open $garbled w]
 puts $channel [join [lreplace $lines 100 100 [join $fields " "]] \n]
 close $channel
-check garbled_number_fails [refused [run_script $garbled]]
-write_record $garbled $held 20 columns 2
-check missing_column_fails [refused [run_script $garbled]]
+check garbled_number_fails [refused_for [run_script $garbled] "is not a number"]
+write_record $garbled $held 20 vectors 6
+check missing_column_fails [refused_for [run_script $garbled] "12 fields, expected 14"]
 check extra_argument_fails [refused [run_script $path extra]]
 
 if {!$failed} {

@@ -54,6 +54,6 @@ returns a dictionary of its terminals (net, layer and box in um).
 | `design/` | `sizes.tcl`, the device sizes and MIM unit counts that netlists, benches and layouts follow, `write_capacitors.tcl`, which writes the benches' capacitors from it, the capacitor ratio study and the buffer trade |
 | `bench/` | ngspice decks and their Tcl measurement scripts |
 | `rules/` | `guard_ring_check.py`, the guard-ring rule check that `make test` runs on every cell's GDS |
-| `signoff/` | `biquad_lpf.toml` (the sign-off configuration), the locked `biquad_lpf.limits.toml`, `buffer.toml` (the buffer's benches and rows), `capacitor_array.toml` (the array's ratio bench), `clock_ring.toml` (the ring's bench and rows), `filter_benches.toml` (the filter's response and distortion benches, run outside CI), `crossings.toml` (crossing corners, run outside CI) and `pending` |
+| `signoff/` | `biquad_lpf.toml` (the sign-off configuration), the locked `biquad_lpf.limits.toml`, `buffer.toml` (the buffer's benches and rows), `capacitor_array.toml` (the array's ratio bench), `clock_ring.toml` (the ring's bench and rows), `filter_benches.toml` (the filter's response, distortion and tone benches, run outside CI), `crossings.toml` (crossing corners, run outside CI) and `pending` |
 | `doc/` | primitive reference, buffer, ratio study, buffer trade, filter netlists and schematic benches, crossings and the design review table |
 | `tests/` | `run` (the test driver), `cases/`, `fixtures/`, `faults/`, `misses` |

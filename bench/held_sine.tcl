@@ -72,17 +72,10 @@ foreach {name frequency frames cycles} $tones {
     lassign $columns held input frame p1 p2 p3 p4
     set whole [phase_order::frames $path $time $frame [list $p1 $p2 $p3 $p4]]
 
-    set instants {}
+    set instants [phase_order::instants $path $whole $sample_fraction]
     set periods {}
     foreach entry $whole {
-        lassign $entry start phase4 period
-        set t [expr {$start + $sample_fraction * $period}]
-        if {$t >= $phase4} {
-            sampled::fail [format "%s: phase 4 rises at %.9g s, before the held output is read at %.9g s" \
-                $path $phase4 $t]
-        }
-        lappend instants $t
-        lappend periods $period
+        lappend periods [lindex $entry 2]
     }
     set needed [expr {$frames + $settle_shift}]
     if {[llength $instants] < $needed} {

@@ -229,3 +229,18 @@ proc sampled::logic_level {path what value vdd when} {
     }
     sampled::fail [format "%s: %s is at %.3g V %s, neither high nor low" $path $what $value $when]
 }
+
+proc sampled::read_text {path} {
+    if {[catch {open $path r} channel]} {
+        sampled::fail "cannot read $path"
+    }
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc sampled::write_text {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}

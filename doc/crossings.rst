@@ -203,3 +203,121 @@ whether they matter. A mend has to raise the saturation margin of the
 chained passes at 125 C. Two candidates are a level shift between the
 passes and a higher threshold for the pair (its p-well on VSS instead of
 the tail), and both change the plan.
+
+Clock ring
+----------
+
+Figures of ``signoff sim signoff/crossings.toml clock_ring --schematic
+--samples 0`` for the ring bench at every crossing, on the schematic of
+``clock_ring``. The supply figure is that of the bench's second ring on
+3.6 V with its own 3.6 V CLK.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Least gap (ns)
+     - Least width (ns)
+     - FRAME delay (ns)
+     - Supply at 3.6 V (uA)
+   * - tt
+     - 25.3
+     - 1224.0
+     - 0.62
+     - 0.669
+   * - slow_hot
+     - 41.6
+     - 1207.1
+     - 1.00
+     - 0.694
+   * - fast_hot_low_supply
+     - 30.8
+     - 1218.4
+     - 0.73
+     - 0.801
+   * - fast_cold
+     - 15.0
+     - 1234.6
+     - 0.41
+     - 0.668
+   * - sf_cold
+     - 23.8
+     - 1225.4
+     - 0.64
+     - 0.643
+   * - sf_hot
+     - 28.2
+     - 1220.9
+     - 0.68
+     - 0.796
+   * - fs_cold
+     - 23.1
+     - 1226.2
+     - 0.59
+     - 0.630
+   * - fs_hot
+     - 28.0
+     - 1221.2
+     - 0.66
+     - 0.730
+   * - slow_low_cap
+     - 27.1
+     - 1222.1
+     - 0.72
+     - 0.607
+   * - fast_high_cap
+     - 24.1
+     - 1225.1
+     - 0.58
+     - 0.801
+   * - limit
+     - at least 10
+     - at least 1200
+     -
+     - at most 1.5
+
+Every ring row holds at every crossing. The least gap is at fast_cold,
+where the starving devices conduct most, and the least width at slow_hot.
+
+Whole filter
+------------
+
+The distortion bench of ``biquad_lpf`` was run at the four crossings where
+a buffer pass or headroom row misses, by ``signoff sim
+signoff/crossings.toml distortion --schematic --samples 0 --corner
+CROSSING`` (with ``--out`` for runs side by side), on the schematic with
+the transistor ring. Every record was in order.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - THD (dB)
+     - Supply (uA)
+     - Output amplitude (V)
+   * - fast_hot_low_supply
+     - -52.9
+     - 7.95
+     - 0.487
+   * - sf_hot
+     - -53.7
+     - 9.12
+     - 0.492
+   * - slow_hot
+     - -55.0
+     - 5.90
+     - 0.495
+   * - fs_hot
+     - -59.6
+     - 8.80
+     - 0.494
+   * - limit
+     - at most -50
+     - at most 10
+     -
+
+The filter meets the THD and supply rows at these crossings on the
+schematic, with 2.9 dB of THD margin at fast_hot_low_supply against 4.0 dB
+at the specification's worst corner (fast_hot, -57.4 dB). The pass misses
+above therefore cost filter margin but do not break a row before
+extraction. The response bench was not run at the crossings.

@@ -122,9 +122,12 @@ inverter the phase. All other devices are W 0.42 um and L 0.5 um.
 Simulation of the ring
 ----------------------
 
-With the kit's models the ring costs about a second of CPU time for each
-microsecond simulated, nine tenths of a run of the whole filter. The
-filter's core with ideal phases takes 11 s for 655 us at reltol 1e-4.
+With the kit's models the whole filter costs about a second of CPU time
+for each microsecond simulated. The ring's edges set nearly every time
+point (1765 accepted points a frame at tt, two thirds of them at the CLK
+rising edges), and the core's devices are evaluated at each of them. A
+40 us run of the ring alone took 45% of the time of the whole filter,
+while the core with ideal phases takes 11 s for 655 us at reltol 1e-4.
 
 The ring is numerically fragile. With the default charge tolerance its
 small nodes hold less charge than the tolerance, so the step is bounded by
@@ -142,7 +145,7 @@ periodic or a phase is out of order.
 Benches
 -------
 
-``bench/response.sp`` steps the differential input by 0.4 V at 150 us, as
+``bench/response.sp`` steps the differential input by 0.4 V at 250 us, as
 CLK falls, half a CLK period from every rising edge, so the step lies clear
 of the input sampling whichever CLK period is phase 4. ``held_response.tcl``
 reads the held output 3/8 of a period after each rising edge of FRAME and
@@ -171,7 +174,7 @@ response bench's names (``gain_1k_db``, ``gain_10k_db``, ``gain_30k_db``
 and ``attenuation_30k_db``). The script fails when the gain over the
 window 20 frame periods earlier differs by more than 0.02 dB, when more
 than 1e-3 of the input lies outside the tone's bin, when the input tone is
-below 1 mV or when phase 4 rises before the held output is read. It is
+below 1 mV or when the held output is read less than 1/16 of a period inside its valid window. It is
 checked in ``tests/cases/test_held_sine.tcl`` against records of known
 gain at each tone.
 
@@ -213,70 +216,12 @@ that order. Both scripts share the level and order procedures of
 Where the benches run
 ---------------------
 
-The ring benches and their rows (``signoff/clock_ring.toml``) run in CI. The
-response, distortion and tone benches of ``biquad_lpf`` are in
-``signoff/filter_benches.toml``, which adds them to the sign-off
-configuration and is run outside CI with ``signoff sim`` for the schematic
-figures. Its verdict is not used, since the filter's rows fail there for
-the missing layout. The Cs2 fault on ``spec:bandwidth`` cannot turn a
-passing row into a failing one for the same reason, and is entered with
-the layout. The locked rows need 11 runs of each
-bench (three corners and eight samples at tt), which at the cost above is
-several CPU hours, against the 60 minutes on two cores that CI has. Until
-the benches fit that budget the filter's binding rows stay in
-``signoff/pending`` with the figures below.
-
-In CI the Cs2 cut is caught on the core bench with ideal phases instead
-(fault ``sampling_cap_cut_core``, row ``core_bandwidth``), and the Cs1,
-Cs2 and Cs3 cuts run as cases of ``tests/cases/test_capacitor_cuts.sh``.
-
-Figures on the schematic
-------------------------
-
-The figures below were made on the schematic of ``biquad_lpf`` with the
-ring as committed, one run per corner without mismatch, by
-
-    signoff sim signoff/filter_benches.toml response --schematic --samples 0 --corner CORNER
-    signoff sim signoff/filter_benches.toml distortion --schematic --samples 0 --corner CORNER
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Bandwidth (kHz)
-     - Attenuation at 30 kHz (dB)
-     - DC gain (dB)
-     - THD (dB)
-     - Supply (uA)
-   * - tt
-     - 10.378
-     - 33.60
-     - -0.055
-     - -61.4
-     - 7.48
-   * - slow_cold
-     - 10.568
-     - 35.11
-     - 0.002
-     - -57.6
-     - 5.91
-   * - fast_hot
-     - 10.157
-     - 33.04
-     - -0.159
-     - -57.4
-     - 9.09
-   * - limit
-     - 9.0 to 11.0
-     - at least 30
-     - -3.0 to 0.5
-     - at most -50
-     - at most 10
-
-A response run of 555 us took 11.4 to 11.7 minutes of CPU time and a
-distortion run of 1.31 ms 27.6 to 28.1 minutes, with up to nine
-simulations sharing the machine's eight cores. The mismatch samples of the
-bandwidth, dc_gain and thd rows were not run.
+The ring benches and their rows (``signoff/clock_ring.toml``) run in CI.
+The filter's benches, where they run, their lengths and times, and their
+figures over the corners and samples are given in Filter benches. In CI
+the Cs2 cut is caught on the core bench with ideal phases (fault
+``sampling_cap_cut_core``, row ``core_bandwidth``), and the Cs1, Cs2 and
+Cs3 cuts run as cases of ``tests/cases/test_capacitor_cuts.sh``.
 
 Second simulations
 ------------------
@@ -301,8 +246,9 @@ bench, run by
 
     signoff sim signoff/filter_benches.toml sine --schematic --samples 0 --corner tt
 
-against a response run at tt by the response command
-above. Both figures include the sinc of the hold.
+against the response run at tt of ``signoff run
+signoff/filter_benches.toml --only spec`` (Filter benches, section Figures
+over corners and samples). Both figures include the sinc of the hold.
 
 .. list-table::
    :header-rows: 1
@@ -402,8 +348,9 @@ at tt (``bash tests/cases/test_capacitor_cuts.sh``) the nominal core gives
      - no, listed miss
 
 The whole-filter figure of the Cs2 cut comes from a copy of the project
-with ``tests/faults/sampling_cap_cut.patch`` applied and the response
-command above at tt. In the fault run of CI (``sampling_cap_cut_core``)
+with ``tests/faults/sampling_cap_cut.patch`` applied and ``signoff sim
+signoff/filter_benches.toml response --schematic --samples 0 --corner tt``,
+with the step of the response bench then at 150 us. In the fault run of CI (``sampling_cap_cut_core``)
 the core bench gave 8.36 to 8.88 kHz over the three corners.
 
 Ring figures on the schematic

@@ -225,11 +225,12 @@ check input_1_1_mv_runs [succeeded [run_script [write_folder input_large {30k {a
 check input_0_9_mv_fails [refused [run_script [write_folder input_small {30k {amplitude 0.9e-3}}]]]
 check no_output_fails [refused [run_script [write_folder no_output {30k {gain 0.0}}]]]
 
-# phase 4 rising just after and just before the sampling instant
-set squeezed {starts {0.0 0.09 0.18 0.38} width 0.08}
-check phase_4_after_instant_runs [succeeded [run_script [write_folder late_phase_4 [list 10k $squeezed]]]]
-set squeezed {starts {0.0 0.09 0.18 0.37} width 0.08}
-check phase_4_before_instant_fails [refused [run_script [write_folder early_phase_4 [list 10k $squeezed]]]]
+# phase 4 rising just outside and just inside the margin after the
+# sampling instant (3/8 of a period, and 1/16 of a period of margin)
+set squeezed {starts {0.0 0.09 0.18 0.445} width 0.08}
+check phase_4_after_margin_runs [succeeded [run_script [write_folder late_phase_4 [list 10k $squeezed]]]]
+set squeezed {starts {0.0 0.09 0.18 0.43} width 0.08}
+check phase_4_inside_margin_fails [refused [run_script [write_folder early_phase_4 [list 10k $squeezed]]]]
 
 # FRAME that never rises, phases 2 and 3 swapped
 check frame_flat_fails [refused [run_script [write_folder frame_flat {30k {frame_high 0.0}}]]]

@@ -83,9 +83,9 @@ and L 16 um per device) put 42 fF on each input, 10.5% of a 0.4 pF sampling
 capacitor, and pulled the bandwidth of the filter to about 7.4 kHz. The
 capacitance that the ratio study can absorb sets the gate area, and the
 distortion of each pass in the switched filter core at slow_cold and
-fast_hot sets the rest (``doc/buffer_trade.rst``):
+fast_hot sets the rest (Buffer sizing trade):
 
-- The ratio study (``doc/ratio_study.rst``) solves the units with the
+- The ratio study (Capacitor ratio study) solves the units with the
   switched capacitance per input, Csw, and finds no ratios that place the
   poles on target above 17.4 fF with the chosen sampling capacitors. Csw is
   the input of the buffer plus 2.4 fF of junction and overlap of its two
@@ -118,7 +118,7 @@ buffer) is the next lever if the ring needs more.
 
 The cost of sampling capacitors near 0.4 pF is kT/C noise. The ratio
 study's budget for the chosen units gives 206 uV input-referred, against
-the 60 uV stretch row (``doc/design_review.rst``, finding 9).
+the 60 uV stretch row (Design review, finding 9).
 
 Benches
 -------
@@ -251,7 +251,7 @@ and fast_hot. Their limits come from the filter's budgets.
      - The held output of the core against the filter's -50 dB, with 6 dB
        kept for mismatch, the real clock and the parasitics of the
        capacitor array, which cost about 2 dB at fast_hot in the review's
-       run (``doc/design_review.rst``, findings 18 and 21).
+       run (Design review, findings 18 and 21).
    * - core_bandwidth
      - ``core_response.bandwidth_khz``
      - 9 to 11 kHz

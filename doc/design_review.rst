@@ -35,7 +35,7 @@ Findings of the first review
        one side of the pair, whose node does not settle within a phase.
      - blocker
      - The buffer is sized in the switched filter core at slow_cold and
-       fast_hot (``doc/buffer.rst``, ``doc/buffer_trade.rst``). The first
+       fast_hot (Buffer, Buffer sizing trade). The first
        sizing ran the pair at W/L = 1.2/16 with 3 uA tails and 0.4 pF
        sampling capacitors. After finding 12 the pair is one segment of
        W 0.75 um and L 8.5 um with 13 tail fingers (3.25 uA at the nominal
@@ -69,7 +69,7 @@ Findings of the ratio study
 ---------------------------
 
 The ratio study (``design/ratio_study.py``, report in
-``doc/ratio_study.rst``) checked three figures of the plan.
+Capacitor ratio study) checked three figures of the plan.
 
 .. list-table::
    :header-rows: 1
@@ -95,7 +95,7 @@ The ratio study (``design/ratio_study.py``, report in
        83 fF unit with Cs1, Cs2 and Cs3 of 6, 5 and 4 units gives 9.98 kHz
        and Q 0.551 in section A and 10.10 kHz and Q 1.294 in section B.
      - ``python3 design/ratio_study.py`` with the command in
-       ``doc/ratio_study.rst`` (figures ``rounded_section_*``);
+       Capacitor ratio study (figures ``rounded_section_*``);
        ``tests/cases/test_ratio_study.py``, which also checks that
        ``design/sizes.tcl`` holds the counts of that command and the
        case of coincident poles at Q = 0.5.
@@ -135,7 +135,7 @@ Cases of the second review
        Cs2 sharing with YB. 60 uV needs a Cs of about 3.3 pF, whose MIM
        array alone takes about 62,000 um2, over the 60,000 um2 area row.
        Larger capacitors also load the buffers, and THD at slow_cold falls
-       below the row with the 10 uA supply (``doc/buffer_trade.rst``).
+       below the row with the 10 uA supply (Buffer sizing trade).
      - major
      - No fix meets the noise row together with the area, supply and THD
        rows in this architecture. The sampling capacitor is 0.4 pF, set by
@@ -208,7 +208,7 @@ added). Their findings 6 to 10 are entered here as 12 to 16.
        the units with 16.6 fF per input (the schematic input and the
        junctions of the two section-select switches). The review's
        W 0.42 um and L 5.6 um was tried and missed the pass budget at
-       slow_cold and fast_hot (``doc/buffer_trade.rst``).
+       slow_cold and fast_hot (Buffer sizing trade).
      - Rows ``core_bandwidth`` and ``core_attenuation`` (bench
        ``core_response``, held output of the switched core after a step)
        and ``buffer_input_cap`` in ``signoff run`` at tt, slow_cold and
@@ -552,7 +552,8 @@ filter records.
        figures only, and the fault on ``spec:bandwidth`` is entered when
        the layout exists. The Cs2 cut on the whole filter is run once by
        hand outside CI.
-     - ``doc/filter_schematic.rst``; ``release:fault:sampling_cap_cut``.
+     - Filter netlists and schematic benches, section Capacitor cuts;
+       ``release:fault:sampling_cap_cut``.
    * - 32
      - The pending rows did not say what was run
      - The rows still called the netlists and the response bench missing,

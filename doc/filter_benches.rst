@@ -118,8 +118,8 @@ simulated microsecond, and more when the machine is loaded. The locked
 rows need eleven runs of the response bench and eleven of the distortion
 bench (three corners and eight mismatch samples at tt), about 400
 core-minutes in all, against the 120 core-minutes of a 60-minute CI run on
-two cores, of which the rest of CI takes about 63. They therefore run
-outside CI with
+two cores, of which CI as committed takes about 57, its one run of the
+whole filter included. They therefore run outside CI with
 
     signoff run signoff/filter_benches.toml --only spec
 
@@ -150,11 +150,10 @@ Run lengths and times
 
 The times below are wall times of single-thread runs, and for the sine,
 noise, psrr and feedthrough benches the CPU times of their ``signoff sim``
-commands. The outside-CI run
-had six simulations at a time pinned to six of the machine's eight logical
-cores, beside four other simulations, so its runs took about 1.8 s for
-each simulated microsecond. The CI run was pinned to two logical cores
-with lower-priority simulations on the others.
+commands. The outside-CI run had six simulations at a time pinned to six
+of the machine's eight logical cores, beside four other simulations, so
+its runs took about 1.8 s for each simulated microsecond. The CI run was
+pinned to two logical cores with the rest of the machine idle.
 
 .. list-table::
    :header-rows: 1
@@ -182,7 +181,7 @@ with lower-priority simulations on the others.
      - outside CI
    * - filter_response
      - 655 us
-     - 733 s
+     - 673 s
      -
      -
      -
@@ -220,15 +219,16 @@ The outside-CI run of ``signoff/filter_benches.toml --only spec`` took
 1 hour 54 minutes from start to verdict, the buffer, core and ring rows
 of CI included.
 
-A clean clone of main at commit 329a434's parent (db012c2), run by
+A clean clone of main at commit 76c4370, run by
 
     taskset -c 6,7 env CI=true HOME=$(mktemp -d) bash .ci/run
 
-took 2473 s (41.2 minutes) of wall time and 3781 s of CPU time on two
-logical cores. Of that, the spec check took 1950 s and the faults 314 s. A
-two-core machine without other load is expected to take about the same
-wall time, since the CPU time divided by two is 31.5 minutes and the runs
-do not pack perfectly onto two cores.
+took 2162 s (36.0 minutes) of wall time and 3439 s (57.3 minutes) of CPU
+time on two logical cores, and ended with ``SIGNOFF OPEN``. Of that, the
+spec check took 1667 s and the faults 289 s. A machine of two whole cores
+is expected to take about the same or less, since two logical cores of
+this machine may share one physical core. The CPU time divided by two is
+28.7 minutes, the bound for perfect packing.
 
 Figures over corners and samples
 --------------------------------

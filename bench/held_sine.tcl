@@ -16,16 +16,7 @@ set tones {
     30k 30e3 20  3
 }
 
-if {[llength $argv] > 1} {
-    sampled::fail "usage: [file tail $argv0] ?FOLDER?"
-}
-if {[llength $argv] == 1} {
-    set folder [lindex $argv 0]
-} elseif {[info exists env(SIGNOFF_DIR)]} {
-    set folder $env(SIGNOFF_DIR)
-} else {
-    sampled::fail "no folder given and SIGNOFF_DIR is not set"
-}
+set folder [sampled::data_folder $argv]
 
 # gain of bin k, output against input, over the held samples at instants
 # The input is read at the instants of the output rather than where Cs1

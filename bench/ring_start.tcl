@@ -3,16 +3,7 @@ source [file join [file dirname [info script]] ring_order.tcl]
 set states_run 16
 set least_order 8
 
-if {[llength $argv] > 1} {
-    sampled::fail "usage: [file tail $argv0] ?FOLDER?"
-}
-if {[llength $argv] == 1} {
-    set folder [lindex $argv 0]
-} elseif {[info exists env(SIGNOFF_DIR)]} {
-    set folder $env(SIGNOFF_DIR)
-} else {
-    sampled::fail "no folder given and SIGNOFF_DIR is not set"
-}
+set folder [sampled::data_folder $argv]
 
 # Record K holds CLK and P1 to P4 of the ring started with Qi = 1 where
 # bit i-1 of K is set. Its state is read before the first rising edge of

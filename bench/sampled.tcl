@@ -21,6 +21,19 @@ proc sampled::data_path {argv name} {
     sampled::fail "no data file given and SIGNOFF_DIR is not set"
 }
 
+proc sampled::data_folder {argv} {
+    if {[llength $argv] > 1} {
+        sampled::fail "usage: [file tail $::argv0] ?FOLDER?"
+    }
+    if {[llength $argv] == 1} {
+        return [lindex $argv 0]
+    }
+    if {[info exists ::env(SIGNOFF_DIR)]} {
+        return $::env(SIGNOFF_DIR)
+    }
+    sampled::fail "no folder given and SIGNOFF_DIR is not set"
+}
+
 # columns of an ngspice wrdata file
 #
 # wrdata writes a scale column before each vector, so a line of n vectors

@@ -32,3 +32,19 @@ proc write {name text} {
     close $channel
     return $path
 }
+
+# a figure within tolerance of value, from a run that succeeded
+proc near {result name value tolerance} {
+    lassign $result status figures
+    if {$status != 0 || ![dict exists $figures $name]} {
+        return 0
+    }
+    set figure [dict get $figures $name]
+    return [expr {[string is double -strict $figure] && abs($figure - $value) <= $tolerance}]
+}
+
+# a run that failed with a message and printed no figure
+proc refused {result} {
+    lassign $result status figures output
+    return [expr {$status != 0 && [dict size $figures] == 0 && [string trim $output] ne ""}]
+}

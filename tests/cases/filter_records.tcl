@@ -65,6 +65,6 @@ proc figure {result name} {
     }
     return [dict get $figures $name]
 }
-proc refused {result} {
+proc run_failed {result} {
     return [expr {[lindex $result 0] != 0}]
 }

@@ -38,13 +38,13 @@ check just_past_limit [expr {abs([figure $past spur_db] + 59.9) < 0.01}]
 check just_inside_limit [expr {abs([figure $inside spur_db] + 60.1) < 0.01}]
 
 # eight whole frames are needed
-check too_few_frames_fail [refused [run_script [record short.txt -70.0 -80.0 last 190e-6]]]
+check too_few_frames_fail [run_failed [run_script [record short.txt -70.0 -80.0 last 190e-6]]]
 
 # missing file, garbled line, FRAME that never rises, phases swapped
-check missing_file_fails [refused [run_script [file join $work absent.txt]]]
-check garbled_line_fails [refused [run_script [record garbled.txt -70.0 -80.0 garble 7000]]]
-check frame_never_rises_fails [refused [run_script [record frame_flat.txt -70.0 -80.0 flat 1]]]
-check phases_swapped_fails [refused [run_script [record swapped.txt -70.0 -80.0 swap {1 4}]]]
+check missing_file_fails [run_failed [run_script [file join $work absent.txt]]]
+check garbled_line_fails [run_failed [run_script [record garbled.txt -70.0 -80.0 garble 7000]]]
+check frame_never_rises_fails [run_failed [run_script [record frame_flat.txt -70.0 -80.0 flat 1]]]
+check phases_swapped_fails [run_failed [run_script [record swapped.txt -70.0 -80.0 swap {1 4}]]]
 
 if {!$failed} {
     file delete -force $work

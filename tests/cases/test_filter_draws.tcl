@@ -113,26 +113,26 @@ check mismatch_and_seeds [expr {$seeds_set}]
 # a draw whose simulation fails, logs an error or leaves a garbled record
 records psrr {45 50 55 60}
 write [file join [file tail $env(RECORDS)] fail_3] ""
-check failed_run_fails [refused [draws psrr]]
+check failed_run_fails [run_failed [draws psrr]]
 records psrr {45 50 55 60}
 write [file join [file tail $env(RECORDS)] error_2] ""
-check logged_error_fails [refused [draws psrr]]
+check logged_error_fails [run_failed [draws psrr]]
 set folder [records feedthrough {-65 -70 -75 -80}]
 filter_record [file tail $folder]/seed_4.txt [list spur_signals -65] first 150e-6 last 200e-6 garble 7000
-check garbled_record_fails [refused [draws feedthrough]]
+check garbled_record_fails [run_failed [draws feedthrough]]
 file delete [file join $folder seed_2.txt]
-check missing_record_fails [refused [draws feedthrough]]
+check missing_record_fails [run_failed [draws feedthrough]]
 
 # a header without its seed line, an unknown bench, a missing variable
 records feedthrough {-65 -70 -75 -80}
 set saved $header
 set header [write header_unseeded.spice "* tt\n.param MC_MM_SWITCH=0\n.temp 27\n"]
-check unseeded_header_fails [refused [draws feedthrough]]
+check unseeded_header_fails [run_failed [draws feedthrough]]
 set header $saved
-check unknown_bench_fails [refused [draws noise]]
+check unknown_bench_fails [run_failed [draws noise]]
 set env(SIGNOFF_DIR) [file join $work unset]
 unset env(SIGNOFF_NETLIST)
-check unset_netlist_fails [refused [run_script feedthrough]]
+check unset_netlist_fails [run_failed [run_script feedthrough]]
 
 # the imbalance check: one draw without mismatch on a copy with the N
 # hold units 1% wider, the netlist given untouched
@@ -159,13 +159,13 @@ set deck [read_text [file join $folder draw_1 run.sp]]
 check cs1_widened [regexp {Xcs1_n1 S1N VSS sky130_fd_pr__cap_mim_m3_1 w=6.3428 l=6.28} \
     [read_text [file join $folder cells_imbalance.spice]]]
 check cs1_nodes_saved [regexp -line {^wrdata imbalance_nodes.txt v\(xdut.xcore.xap\) v\(xdut.xcore.xan\) v\(xdut.p1\)$} $deck]
-check unknown_capacitor_fails [refused [draws psrr -imbalance ci2]]
+check unknown_capacitor_fails [run_failed [draws psrr -imbalance ci2]]
 
 # the stop time goes on the tran line
 records psrr {45}
 set folder [lindex [draws psrr -draws 1 -stop 1.31m] 3]
 check stop_time_set [regexp -line {^tran 10n 1\.31m 450u 20n$} [read_text [file join $folder draw_1 run.sp]]]
-check bad_draws_fail [refused [draws psrr -draws 5]]
+check bad_draws_fail [run_failed [draws psrr -draws 5]]
 
 if {!$failed} {
     file delete -force $work

@@ -131,20 +131,6 @@ proc write_folder {name {options {}}} {
     return $folder
 }
 
-proc near {result name value tolerance} {
-    lassign $result status figures
-    if {$status != 0 || ![dict exists $figures $name]} {
-        return 0
-    }
-    set figure [dict get $figures $name]
-    return [expr {[string is double -strict $figure] && abs($figure - $value) <= $tolerance}]
-}
-
-proc refused {result} {
-    lassign $result status figures output
-    return [expr {$status != 0 && [dict size $figures] == 0 && [string trim $output] ne ""}]
-}
-
 proc succeeded {result} {
     lassign $result status figures
     return [expr {$status == 0 && [dict exists $figures gain_30k_db]}]

@@ -59,16 +59,16 @@ check dft_printed [expr {abs([figure $long psrr_dft_db] - [figure $long psrr_db]
 check dft_value [expr {abs([figure $long psrr_dft_db] - 50.46) < 0.01}]
 
 # 60 held samples are needed
-check too_few_samples_fail [refused [run_script [record short.txt 100e-6 last 590e-6]]]
+check too_few_samples_fail [run_failed [run_script [record short.txt 100e-6 last 590e-6]]]
 
 # no supply tone, missing file, garbled line
-check no_supply_tone_fails [refused [run_script [record flat_supply.txt 100e-6 supply 0.0]]]
-check missing_file_fails [refused [run_script [file join $work absent.txt]]]
-check garbled_line_fails [refused [run_script [record garbled.txt 100e-6 garble 20000]]]
+check no_supply_tone_fails [run_failed [run_script [record flat_supply.txt 100e-6 supply 0.0]]]
+check missing_file_fails [run_failed [run_script [file join $work absent.txt]]]
+check garbled_line_fails [run_failed [run_script [record garbled.txt 100e-6 garble 20000]]]
 
 # FRAME that never rises and two phases swapped
-check frame_never_rises_fails [refused [run_script [record frame_flat.txt 100e-6 flat 1]]]
-check phases_swapped_fails [refused [run_script [record swapped.txt 100e-6 swap {2 3}]]]
+check frame_never_rises_fails [run_failed [run_script [record frame_flat.txt 100e-6 flat 1]]]
+check phases_swapped_fails [run_failed [run_script [record swapped.txt 100e-6 swap {2 3}]]]
 
 if {!$failed} {
     file delete -force $work

@@ -7,6 +7,8 @@ CELLS := transmission_gate_demo differential_pair_demo guard_ring_demo capacitor
 RING_CELLS := $(filter-out capacitor_array_demo,$(CELLS))
 # cells with a hand netlist and no layout yet
 SCHEMATIC_CELLS := clock_ring biquad_core biquad_lpf
+# capacitor arrays of the placement cases, drawn and signed off like the cells
+ARRAY_CASES := capacitor_array_odd_even capacitor_array_no_rings capacitor_array_two_rings
 PACKAGE := $(wildcard tcl/diobiquad/*.tcl)
 
 .PHONY: all layouts netlists guard_rings test clean
@@ -14,7 +16,7 @@ PACKAGE := $(wildcard tcl/diobiquad/*.tcl)
 
 all: layouts netlists
 
-layouts: $(CELLS:%=build/gds/%.gds)
+layouts: $(CELLS:%=build/gds/%.gds) $(ARRAY_CASES:%=build/gds/%.gds)
 
 build/gds/%.gds: layout/%.tcl layout/build.tcl design/sizes.tcl $(PACKAGE)
 	@rm -rf build/mag/$*
@@ -23,7 +25,21 @@ build/gds/%.gds: layout/%.tcl layout/build.tcl design/sizes.tcl $(PACKAGE)
 		|| { tail -20 build.log; exit 1; }
 	@test -s $@
 
-netlists: $(CELLS:%=build/netlist/%.spice) $(SCHEMATIC_CELLS:%=build/netlist/%.spice) build/netlist/core.check
+$(ARRAY_CASES:%=build/gds/%.gds): build/gds/%.gds: tests/cases/capacitor_array_case.tcl \
+		tests/cases/capacitor_array_cases.tcl layout/build.tcl design/sizes.tcl $(PACKAGE)
+	@rm -rf build/mag/$*
+	@mkdir -p build/gds build/mag/$*
+	cd build/mag/$* && CELL=$* DIOBIQUAD_ROOT=$(CURDIR) LAYOUT_SCRIPT=$(CURDIR)/$< \
+		$(MAGIC) $(CURDIR)/layout/build.tcl </dev/null >build.log 2>&1 || { tail -20 build.log; exit 1; }
+	@test -s $@
+
+netlists: $(CELLS:%=build/netlist/%.spice) $(SCHEMATIC_CELLS:%=build/netlist/%.spice) build/netlist/core.check \
+	$(ARRAY_CASES:%=build/netlist/%.spice)
+
+$(ARRAY_CASES:%=build/netlist/%.spice): build/netlist/%.spice: tests/cases/capacitor_array_case_netlist.tcl \
+		tests/cases/capacitor_array_cases.tcl
+	@mkdir -p build/netlist
+	tclsh $< $* >$@
 
 build/netlist/%.spice: netlist/%.spice design/sizes.tcl design/check_sizes.tcl design/spice_lines.tcl
 	@mkdir -p build/netlist

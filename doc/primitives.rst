@@ -268,7 +268,10 @@ Each entry of ``-capacitors`` is either ``{name count top lower}`` or, for
 a differential capacitor, ``{name count {first second}}``. A differential
 capacitor is split into two halves of ``count / 2`` units, ``<name>p`` with
 its top plate on the first net and ``<name>n`` with its top plate on the
-second, and each half is placed as a capacitor of its own.
+second, and each half is placed as a capacitor of its own. The parameter
+is a list of such entries even for one capacitor. One entry given without
+its outer braces, or any other flat list of words, is refused with the
+whole argument quoted.
 
 .. code-block:: tcl
 
@@ -280,27 +283,53 @@ Placement
 
 The units of every capacitor are point symmetric about the centre site of
 the grid, so each centroid lies on the centre. The inner grid has an odd
-number of rows and columns. Of the grids that hold every unit, the one with
-the smallest estimated outline is taken, and outlines more than twice as
-long as they are wide are tried last. A grid on which the odd counts find
-no free sites is widened by two columns, twice at most.
+number of rows and columns, and each site holds one unit of one capacitor
+or a dummy. The placement is accepted only when every capacitor holds
+exactly its own count of sites and no site is held twice. Of the grids that
+hold every unit, the one with the smallest estimated outline is taken, and
+outlines more than twice as long as they are wide are tried last. A grid
+that cannot hold the set is widened by two columns, twice at most, before
+the next outline is tried. Where no outline holds the set, square grids are
+tried in increasing size up to four times the unit count, which always
+holds it.
 
-Even counts are placed as pairs of sites mirrored through the centre. The
-pairs are handed out ring by ring from the centre outwards, each going to
-the capacitor that has placed the smallest share of its pairs, so every
-capacitor is spread over the whole array. Odd counts are placed first:
+Odd counts are placed first:
 
 * A capacitor of one unit takes the centre site. Only one such capacitor is
   accepted.
-* Any other odd count takes three sites whose centroid is the centre, for
-  example (-2, 0), (1, 1) and (1, -1) in site pitches, and the rest in
-  mirror pairs.
-* The two halves of a differential capacitor of two units take the sites on
-  either side of the centre. The capacitor as a whole is centred, and the
-  centroid of each half is one site pitch off the centre.
+* The two halves of a differential capacitor of two units take the
+  nearest pair of sites on either side of the centre, such as (-1, 0) and
+  (1, 0). The capacitor as a whole is centred, and the centroid of each
+  half is one site pitch off the centre.
+* Any other odd count, the halves of a differential capacitor with an odd
+  half count included, takes a centre group of three sites whose centroid
+  is the centre, for example (-2, 0), (1, 1) and (1, -1) in site pitches,
+  and the rest of its units in mirror pairs. The mirror sites of a centre
+  group, (2, 0), (-1, -1) and (-1, 1) in the example, are left without a
+  partner. The next odd count takes that mirror image as its centre group
+  if it is free, so two odd counts use six sites, and the two halves of a
+  differential capacitor with an odd half count lie in mirror image. An
+  odd count with no partner leaves its three mirror sites as dummies inside
+  the array.
+
+Even counts, and the rest of each odd count, are placed as pairs of sites
+mirrored through the centre. Only a pair whose two sites are both free is
+handed out. The pairs go out ring by ring from the centre outwards, each to
+the capacitor that has placed the smallest share of its pairs, so every
+capacitor is spread over the whole array.
 
 Sites that no capacitor takes hold dummies, so a grid with no single unit
 has a dummy at its centre.
+
+``tests/cases/test_capacitor_placement.tcl`` runs the placement alone, in
+tclsh, on 1,285 capacitor lists: one to four capacitors of 1 to 25 units,
+differential ones of 2 to 24 units among them, each list with 0, 1 or 2
+dummy rings. For each list it checks that every site lies on the grid and
+is held once, that every capacitor holds its count in the drawn site table,
+that the dummy rings hold only dummies, and that every centroid lies on the
+centre, the halves of a two-unit differential capacitor aside. Three of the
+sets are drawn as cells and signed off for DRC and LVS with the
+demonstration cells (table below).
 
 Routing
 ~~~~~~~
@@ -395,7 +424,13 @@ Demonstration cells
 -------------------
 
 Each demonstration cell has a hand netlist in ``netlist/`` and is signed off
-for DRC, LVS and extraction by ``signoff run signoff/biquad_lpf.toml``.
+for DRC, LVS and extraction by ``signoff run signoff/biquad_lpf.toml``. The
+three capacitor array cases are drawn by
+``tests/cases/capacitor_array_case.tcl`` from the lists in
+``tests/cases/capacitor_array_cases.tcl``, and their netlists are written
+into ``build/netlist/`` from the same lists by
+``tests/cases/capacitor_array_case_netlist.tcl``, which expands each
+capacitor unit by unit without the placement code.
 
 .. list-table::
    :header-rows: 1
@@ -419,6 +454,15 @@ for DRC, LVS and extraction by ``signoff run signoff/biquad_lpf.toml``.
        with ci2 and ci4 split between the halves, and one dummy ring
      - S1P S2P S3P XAP L1P XBP L3P OUTP, the same with N, YAP YAN YBP YBN
        VSS
+   * - ``capacitor_array_odd_even``
+     - ``{{c1 3 T1 VSS} {c2 8 T2 VSS}}``, one dummy ring
+     - T1 T2 VSS
+   * - ``capacitor_array_no_rings``
+     - ``{{d1 4 {P1 N1}} {c2 12 T2 L2} {c3 9 T3 VSS}}``, no dummy ring
+     - L2 N1 P1 T2 T3 VSS
+   * - ``capacitor_array_two_rings``
+     - ``{{c1 13 T1 VSS} {c2 10 T2 L2} {d3 6 {P3 N3}}}``, two dummy rings
+     - L2 N3 P3 T1 T2 VSS
 
 ``tests/cases/transmission_gate_params.tcl``,
 ``tests/cases/differential_pair_params.tcl``,

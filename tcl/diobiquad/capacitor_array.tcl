@@ -46,6 +46,13 @@ proc diobiquad::mim::groups {caller capacitors} {
     if {[catch {llength $capacitors} size] || $size == 0} {
         error "$caller: parameter -capacitors is \"$capacitors\", $accepted"
     }
+
+    # a flat list: every element one word, or one entry without its braces
+    set words [lmap entry $capacitors {expr {![catch {llength $entry} length] && $length == 1}}]
+    if {[lsearch -exact $words 0] < 0 || ($size >= 3 && $size <= 4 && [lindex $words 0]
+            && [string is integer -strict [lindex $capacitors 1]])} {
+        error "$caller: parameter -capacitors is \"$capacitors\", a flat list, expected: a list of lists, each {name count top lower} or {name count {first second}}, such as {{c1 3 T1 VSS} {c2 8 {P N}}}"
+    }
     set groups {}
     set names {}
     foreach entry $capacitors {
@@ -91,12 +98,20 @@ proc diobiquad::mim::groups {caller capacitors} {
         }
         lappend groups {*}$members
     }
+    set single 0
+    foreach group $groups {
+        lassign $group - count - - partner
+        if {$count == 1 && $partner eq ""} {incr single}
+    }
+    if {$single > 1} {
+        error "$caller: parameter -capacitors holds $single capacitors of one unit, accepted: at most one, which takes the centre site"
+    }
     return $groups
 }
 
 # Place the groups point symmetric on an odd by odd grid of sites {i j},
 # counted from the centre site. Returns a dict of group name to sites, or
-# an empty string if an odd count finds no free sites.
+# an empty string if the grid cannot hold every group with its own count.
 proc diobiquad::mim::place {groups columns rows} {
     set ci [expr {($columns - 1) / 2}]
     set cj [expr {($rows - 1) / 2}]
@@ -151,26 +166,38 @@ proc diobiquad::mim::place {groups columns rows} {
         }
         list $spread $triad
     }]]
+    # A triad leaves the mirrors of its sites without a partner. The mirror
+    # image of a triad already placed takes those sites back, so it is
+    # preferred to a new triad.
     foreach group $groups {
         lassign $group name count
         if {$count % 2 == 0 || $count == 1} continue
-        set found 0
+        set best ""
         foreach entry $triads {
-            set triad [lindex $entry 1]
-            if {[llength [lmap site $triad {if {[dict exists $free $site]} {set site} else continue}]] == 3} {
-                foreach site $triad {
-                    dict unset free $site
-                    dict lappend sites $name $site
-                }
-                set found 1
-                break
+            lassign $entry spread triad
+            set taken 0
+            set orphans 0
+            foreach site $triad {
+                lassign $site i j
+                if {![dict exists $free $site]} {incr taken}
+                if {[dict exists $free [list [expr {-$i}] [expr {-$j}]]]} {incr orphans}
             }
+            if {$taken > 0} continue
+            if {$best eq "" || $orphans < $best_orphans} {
+                set best $triad
+                set best_orphans $orphans
+            }
+            if {$orphans == 0} break
         }
-        if {!$found} {return ""}
+        if {$best eq ""} {return ""}
+        foreach site $best {
+            dict unset free $site
+            dict lappend sites $name $site
+        }
     }
 
-    # the rest in mirror pairs, shared out ring by ring in proportion to
-    # each group's count
+    # the rest in mirror pairs of two free sites, shared out ring by ring
+    # in proportion to each group's count
     set needed [dict create]
     foreach group $groups {
         lassign $group name count
@@ -179,7 +206,7 @@ proc diobiquad::mim::place {groups columns rows} {
     set pairs {}
     dict for {site -} $free {
         lassign $site i j
-        if {$j > 0 || ($j == 0 && $i > 0)} {
+        if {($j > 0 || ($j == 0 && $i > 0)) && [dict exists $free [list [expr {-$i}] [expr {-$j}]]]} {
             lappend pairs [list [expr {$i * $i + $j * $j}] [expr {atan2($j, $i)}] $site]
         }
     }
@@ -205,7 +232,87 @@ proc diobiquad::mim::place {groups columns rows} {
         dict unset free [list $i $j]
         dict unset free [list [expr {-$i}] [expr {-$j}]]
     }
+
+    # every group holds its own count on sites of its own, or nothing is placed
+    set held [dict create]
+    foreach group $groups {
+        lassign $group name count
+        set list [dict get $sites $name]
+        if {[llength $list] != $count} {return ""}
+        foreach site $list {
+            if {[dict exists $held $site]} {return ""}
+            dict set held $site $name
+        }
+    }
     return $sites
+}
+
+# Choose the grid: odd by odd, the smallest estimated area that places
+# every group, widened where the odd counts find no free sites. Returns
+# {columns rows sites}, or an empty string.
+proc diobiquad::mim::arrange {groups net_count rings} {
+    variable pitch
+    set units 0
+    foreach group $groups {incr units [lindex $group 1]}
+    set options {}
+    for {set rows 1} {$rows <= $units} {incr rows 2} {
+        set columns [expr {int(ceil(double($units) / $rows))}]
+        if {$columns % 2 == 0} {incr columns}
+        if {$columns < $rows} break
+        foreach {r c} [list $rows $columns $columns $rows] {
+            set total [expr {$r + 2 * $rings}]
+            set channels [expr {($total + 1) / 2}]
+            set height [expr {$total * 7.9 + $channels * (3.5 + $pitch * min($net_count, 2 * ($c + 2 * $rings)))}]
+            set width [expr {($c + 2 * $rings) * 9.4 + $pitch * $net_count}]
+            set aspect [expr {max($height / $width, $width / $height)}]
+            lappend options [list [expr {$height * $width}] $c $r $aspect]
+        }
+    }
+    # Outlines longer than twice their width are tried last, since they
+    # save little area and are awkward to place.
+    set options [concat [lsort -real -index 0 [lmap option $options {if {[lindex $option 3] <= 2} {set option} else continue}]] \
+        [lsort -real -index 0 [lmap option $options {if {[lindex $option 3] > 2} {set option} else continue}]]]
+    foreach option $options {
+        lassign $option - columns rows
+        for {set extra 0} {$extra < 3} {incr extra} {
+            set wide [expr {$columns + 2 * $extra}]
+            set sites [diobiquad::mim::place $groups $wide $rows]
+            if {$sites ne ""} {
+                return [list $wide $rows $sites]
+            }
+        }
+    }
+
+    # Each odd count can cost three more sites than its units, so a square
+    # grid of four times the units always holds the set.
+    for {set side 3} {($side - 2) * ($side - 2) <= 4 * $units + 1} {incr side 2} {
+        set sites [diobiquad::mim::place $groups $side $side]
+        if {$sites ne ""} {
+            return [list $side $side $sites]
+        }
+    }
+    return ""
+}
+
+# The site table of the whole array: column and row of every site, counted
+# from the lower left with the dummy rings, to {group top lower}.
+proc diobiquad::mim::site_table {groups sites columns rows rings dummy_net} {
+    set ci [expr {($columns - 1) / 2 + $rings}]
+    set cj [expr {($rows - 1) / 2 + $rings}]
+    set table [dict create]
+    for {set c 0} {$c < $columns + 2 * $rings} {incr c} {
+        for {set r 0} {$r < $rows + 2 * $rings} {incr r} {
+            dict set table [list $c $r] [list dummy $dummy_net $dummy_net]
+        }
+    }
+    foreach group $groups {
+        lassign $group name - top lower
+        foreach site [dict get $sites $name] {
+            lassign $site i j
+            dict set table [list [expr {$i + $ci}] [expr {$j + $cj}]] [list $name $top $lower]
+        }
+    }
+    return $table
 }
 
 proc diobiquad::mim::nearest_pair {free_name} {
@@ -279,14 +386,6 @@ proc diobiquad::capacitor_array {args} {
     if {[instance list exists ${name}_unit] ne "" || [instance list exists ${name}_1] ne ""} {
         error "$caller: parameter -name is \"$name\", but the edit cell already holds an instance ${name}_1"
     }
-    set single 0
-    foreach group $groups {
-        lassign $group - count - - partner
-        if {$count == 1 && $partner eq ""} {incr single}
-    }
-    if {$single > 1} {
-        error "$caller: parameter -capacitors holds $single capacitors of one unit, accepted: at most one, which takes the centre site"
-    }
 
     namespace upvar ::diobiquad::mim shapes shapes capm_clear capm_clear \
         wire wire space space pitch pitch plate_space plate_space via via
@@ -309,60 +408,14 @@ proc diobiquad::capacitor_array {args} {
         if {[lsearch -exact $lower_nets $net] < 0} {lappend left_nets $net} else {lappend right_nets $net}
     }
 
-    # grid: odd by odd, the smallest estimated area that places every group
-    set units 0
-    foreach group $groups {incr units [lindex $group 1]}
-    set options {}
-    for {set rows 1} {$rows <= $units} {incr rows 2} {
-        set columns [expr {int(ceil(double($units) / $rows))}]
-        if {$columns % 2 == 0} {incr columns}
-        if {$columns < $rows} break
-        foreach {r c} [list $rows $columns $columns $rows] {
-            set total [expr {$r + 2 * $rings}]
-            set channels [expr {($total + 1) / 2}]
-            set height [expr {$total * 7.9 + $channels * (3.5 + $pitch * min([llength $nets], 2 * ($c + 2 * $rings)))}]
-            set width [expr {($c + 2 * $rings) * 9.4 + $pitch * [llength $nets]}]
-            set aspect [expr {max($height / $width, $width / $height)}]
-            lappend options [list [expr {$height * $width}] $c $r $aspect]
-        }
-    }
-    # Outlines longer than twice their width are tried last, since they
-    # save little area and are awkward to place.
-    set options [concat [lsort -real -index 0 [lmap option $options {if {[lindex $option 3] <= 2} {set option} else continue}]] \
-        [lsort -real -index 0 [lmap option $options {if {[lindex $option 3] > 2} {set option} else continue}]]]
-    set sites ""
-    foreach option $options {
-        lassign $option - columns rows
-        for {set extra 0} {$extra < 3 && $sites eq ""} {incr extra} {
-            set sites [diobiquad::mim::place $groups [expr {$columns + 2 * $extra}] $rows]
-        }
-        if {$sites ne ""} {
-            incr columns [expr {2 * ($extra - 1)}]
-            break
-        }
-    }
-    if {$sites eq ""} {
+    set arranged [diobiquad::mim::arrange $groups [llength $nets] $rings]
+    if {$arranged eq ""} {
         error "$caller: parameter -capacitors cannot be placed with every centroid on the centre"
     }
-
-    # site table: column and row of every site, ring dummies included
-    set ci [expr {($columns - 1) / 2 + $rings}]
-    set cj [expr {($rows - 1) / 2 + $rings}]
+    lassign $arranged columns rows sites
+    set table [diobiquad::mim::site_table $groups $sites $columns $rows $rings $dummy_net]
     set all_columns [expr {$columns + 2 * $rings}]
     set all_rows [expr {$rows + 2 * $rings}]
-    set table [dict create]
-    for {set c 0} {$c < $all_columns} {incr c} {
-        for {set r 0} {$r < $all_rows} {incr r} {
-            dict set table [list $c $r] [list dummy $dummy_net $dummy_net]
-        }
-    }
-    foreach group $groups {
-        lassign $group group_name - top lower
-        foreach site [dict get $sites $group_name] {
-            lassign $site i j
-            dict set table [list [expr {$i + $ci}] [expr {$j + $cj}]] [list $group_name $top $lower]
-        }
-    }
 
     # unit cell and its geometry relative to the plate's lower left corner
     set unit [diobiquad::mim::unit_cell $w $l ${name}_unit]

@@ -21,6 +21,8 @@ finish {
         unknown_parameter   {-unit 6.28}                            -unit       {-capacitors}
         no_capacitors       {-capacitors {}}                        -capacitors {required}
         capacitors_garbled  {-capacitors "\{ca 2"}                  -capacitors {a Tcl list}
+        flat_entry          {-capacitors {ca 3 TA VSS}}             -capacitors {"ca 3 TA VSS", a flat list, expected: a list of lists}
+        flat_list           {-capacitors {ca 3 TA VSS cb 8 TB VSS}} -capacitors {"ca 3 TA VSS cb 8 TB VSS", a flat list, expected: a list of lists}
         odd_differential    {-capacitors {{cd 3 {DP DN}}}}          -capacitors {an even count}
         zero_count          {-capacitors {{ca 0 TA VSS}}}           -capacitors {1 to 400}
         count_above_range   {-capacitors {{ca 401 TA VSS}}}         -capacitors {1 to 400}
@@ -48,6 +50,8 @@ finish {
             {DN DP LB TA TB VSS} 35
         odd_counts          {-capacitors {{ca 3 TA VSS} {cb 5 TB VSS} {cc 1 TC VSS} {cd 2 {DP DN}}}}
             {DN DP TA TB TC VSS} 35
+        odd_beside_even     {-capacitors {{c1 3 T1 VSS} {c2 8 T2 VSS}}}
+            {T1 T2 VSS} 35
     }
 
     # every group centred, except the one-unit halves of a differential

@@ -56,4 +56,4 @@ returns a dictionary of its terminals (net, layer and box in um).
 | `rules/` | `guard_ring_check.py`, the guard-ring rule check that `make test` runs on every cell's GDS |
 | `signoff/` | `biquad_lpf.toml` (the sign-off configuration), the locked `biquad_lpf.limits.toml`, `buffer.toml` (the buffer's benches and rows), `capacitor_array.toml` (the array's ratio bench), `clock_ring.toml` (the ring's bench and rows), `filter_typical.toml` (one response run of the whole filter at tt, in CI), `filter_benches.toml` (the filter's benches over every corner and sample and its stretch rows' benches, run outside CI with `signoff run signoff/filter_benches.toml --only spec`), `filter_checks.toml` (the imbalance checks of the supply rejection and feedthrough benches, run outside CI), `crossings.toml` (crossing corners of the buffer, the ring and the filter's distortion, run outside CI) and `pending` |
 | `doc/` | primitive reference, buffer, ratio study, buffer trade, filter netlists and schematic benches, filter benches, filter noise, crossings and the design review table |
-| `tests/` | `run` (the test driver), `cases/`, `fixtures/`, `faults/`, `misses` |
+| `tests/` | `run` (the test driver), `cases/`, `fixtures/`, `faults/`, `misses`; `cases/capacitor_array_cases.tcl` lists three capacitor arrays that `make` draws and writes netlists for, and that `signoff run` checks for DRC and LVS with the cells |

@@ -11,7 +11,7 @@ SCHEMATIC_CELLS := clock_ring biquad_core biquad_lpf
 ARRAY_CASES := capacitor_array_odd_even capacitor_array_no_rings capacitor_array_two_rings
 PACKAGE := $(wildcard tcl/diobiquad/*.tcl)
 
-.PHONY: all layouts netlists guard_rings test clean
+.PHONY: all layouts netlists guard_rings test cost clean
 .DELETE_ON_ERROR:
 
 all: layouts netlists
@@ -65,6 +65,11 @@ build/rules/%.guard_ring: build/gds/%.gds rules/guard_ring_check.py
 test: all guard_rings
 	bash tests/run
 	signoff run signoff/biquad_lpf.toml
+
+# simulation cost of the whole filter against its core on ideal phases; a
+# benchmark that gates nothing
+cost: netlists
+	signoff sim signoff/cost.toml cost --schematic --corner tt
 
 clean:
 	rm -rf build

@@ -34,15 +34,15 @@ VCLK CLK 0 pulse(0 {vdd} {clock/2} {edge} {edge} {clock/2-edge} {clock})
 VMID MID 0 {vcm}
 
 * ring under the load of both halves
-* Both loaded rings start one-hot with Q1 = 1 (S of the first flip-flop
-* low), so they run in order from the first CLK edge. The start-up from
-* each power-up state is run on an unloaded ring in ring_start.sp.
+* Both loaded rings start in phase 1 with both counter bits low, so they
+* run in order from the first CLK edge. The start-up from each power-up
+* state is run on unloaded rings in ring_start.sp.
 VDD VDD 0 {vdd}
 XRING CLK P1 P1B P2 P2B P3 P3B P4 P4B PA PAB PB PBB P13 P13B P234 P234B FRAME VDD 0 clock_ring
 XLOADP P1 P1B P2 P2B P3 P3B P4 P4B PA PAB PB PBB P13 P13B P234 P234B MID VDD 0 half_gates
 XLOADN P1 P1B P2 P2B P3 P3B P4 P4B PA PAB PB PBB P13 P13B P234 P234B MID VDD 0 half_gates
 CFRAME FRAME 0 {frame_load}
-.ic v(xring.xff1.s)=0 v(xring.xff2.s)={vdd} v(xring.xff3.s)={vdd} v(xring.xff4.s)={vdd}
+.ic v(xring.q1)=0 v(xring.q2)=0
 
 * The supply current is read from a second loaded ring on its own 3.6 V
 * supply and CLK, where the ring's budget is set.
@@ -52,7 +52,7 @@ XSUP CLKS U1 U1B U2 U2B U3 U3B U4 U4B UA UAB UB UBB U13 U13B U234 U234B UFRAME V
 XLOADSP U1 U1B U2 U2B U3 U3B U4 U4B UA UAB UB UBB U13 U13B U234 U234B MID VSUP 0 half_gates
 XLOADSN U1 U1B U2 U2B U3 U3B U4 U4B UA UAB UB UBB U13 U13B U234 U234B MID VSUP 0 half_gates
 CUFRAME UFRAME 0 {frame_load}
-.ic v(xsup.xff1.s)=0 v(xsup.xff2.s)={budget_vdd} v(xsup.xff3.s)={budget_vdd} v(xsup.xff4.s)={budget_vdd}
+.ic v(xsup.q1)=0 v(xsup.q2)=0
 
 * With the trapezoidal method the ring runs out of order at maximum steps
 * of 10 ns and more, and even at 1 ns it puts a gap 3 ns off. Gear at
@@ -69,6 +69,6 @@ CUFRAME UFRAME 0 {frame_load}
 * FRAME rising for the third time after edge 11. The record ends 65 ns
 * after edge 12, past the last fall of P1 (2.5 ns after it at slow_cold).
 tran 20n 15.7u 0 20n
-wrdata clock_ring.txt v(clk) v(p1) v(p2) v(p3) v(p4) v(pa) v(pb) v(p13) v(p234) v(frame) i(vsup)
+wrdata clock_ring.txt v(clk) v(p1) v(p2) v(p3) v(p4) v(pa) v(pb) v(p13) v(p234) v(p1b) v(p2b) v(p3b) v(p4b) v(pab) v(pbb) v(p13b) v(p234b) v(frame) i(vsup)
 .endc
 .end

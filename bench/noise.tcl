@@ -10,7 +10,7 @@ set step_time 150e-6
 set quiet_start 20e-6
 set quiet_stop 500e-6
 
-# The ring is started one-hot with Q1 = 1, so phase 1 runs until the
+# The ring is started in phase 1 with both bits low, so phase 1 runs until the
 # first CLK edge at half a CLK period, and phase 1 rises again with the
 # edge three CLK periods later. The sources change 0.2 us after the CLK
 # edge that starts their phase, when the phase has risen.
@@ -72,7 +72,7 @@ XDUT VDD 0 CLK IBIAS INP INN OUTP OUTN FRAME biquad_lpf
 COUTP OUTP 0 {load}
 COUTN OUTN 0 {load}
 CFRAME FRAME 0 {load}
-.ic v(xdut.xring.xff1.s)=0 v(xdut.xring.xff2.s)={vdd} v(xdut.xring.xff3.s)={vdd} v(xdut.xring.xff4.s)={vdd}
+.ic v(xdut.xring.q1)=0 v(xdut.xring.q2)=0
 
 .options method=gear reltol=1e-4 chgtol=1e-15
 .control
@@ -95,21 +95,9 @@ sampled::write_text [file join $folder quiet.sp] [deck "biquad_lpf with its kT/C
     $quiet_start $quiet_stop held_quiet.txt]
 
 # runs
-proc simulate {folder name} {
-    set log [file join $folder $name.log]
-    if {[catch {exec ngspice -b [file join $folder $name.sp] </dev/null >$log 2>@1} message]} {
-        sampled::fail "ngspice failed on $name.sp: $message"
-    }
-    set pattern {^\s*((Error|ERROR|Fatal|FATAL)\M|error:)|simulation\(s\) aborted|Timestep too small|no such command|Unable to open|^Undefined parameter|is not a valid}
-    foreach line [split [sampled::read_text $log] \n] {
-        if {[regexp $pattern $line]} {
-            sampled::fail "ngspice on $name.sp: [string trim $line]"
-        }
-    }
-}
 cd $folder
-simulate $folder quiet
-simulate $folder noise
+sampled::simulate $folder quiet
+sampled::simulate $folder noise
 
 if {[catch {exec tclsh [file join $bench held_response.tcl] [file join $folder held_quiet.txt] 2>@1} response]} {
     sampled::fail "held_response.tcl on the quiet record: $response"

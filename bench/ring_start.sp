@@ -1,16 +1,20 @@
-* ring start bench: CLK periods from each power-up state of clock_ring to the one-hot order
+* ring start bench: CLK periods from each power-up state of the clock_ring latches to the one-hot order
 .param vdd={vdd}
 .param clock=1.25u edge=20n
-.param q1=0 q2=0 q3=0 q4=0
+.param clk_start=0 mb1=0 q1=0 mb2=0 q2=0
 
-VCLK CLK 0 pulse(0 {vdd} {clock/2} {edge} {edge} {clock/2-edge} {clock})
+* CLK from its power-up level, first edge half a period in
+VCLK CLK 0 pulse({vdd*clk_start} {vdd*(1-clk_start)} {clock/2} {edge} {edge} {clock/2-edge} {clock})
 VDD VDD 0 {vdd}
 
-* unloaded ring in the power-up state q1 to q4
-* Qi = 1 is the slave node S of flip-flop i low. The .ic is evaluated again
-* at each reset, so alterparam moves the ring to the next state.
+* unloaded ring with its four latches forced
+* The .ic is evaluated again at each reset, so alterparam moves the ring to
+* the next state. With CLK low the masters are transparent and lose MB1 and
+* MB2 to their inputs at once, so only the four slave states reach the first
+* edge. The runs with CLK high hold MB1 and MB2 instead, and set each slave
+* to the level its master is about to overwrite.
 XS CLK P1 P1B P2 P2B P3 P3B P4 P4B PA PAB PB PBB P13 P13B P234 P234B FRAME VDD 0 clock_ring
-.ic v(xs.xff1.s)={vdd*(1-q1)} v(xs.xff2.s)={vdd*(1-q2)} v(xs.xff3.s)={vdd*(1-q3)} v(xs.xff4.s)={vdd*(1-q4)}
+.ic v(xs.xff1.mb)={vdd*mb1} v(xs.q1)={vdd*q1} v(xs.xff2.mb)={vdd*mb2} v(xs.q2)={vdd*q2}
 
 * With the trapezoidal method the ring runs out of order at maximum steps
 * of 10 ns and more, and even at 1 ns it puts a gap 3 ns off. Gear at
@@ -23,135 +27,190 @@ XS CLK P1 P1B P2 P2B P3 P3B P4 P4B PA PAB PB PBB P13 P13B P234 P234B FRAME VDD 0
 * flip-flop flipped in the middle of a CLK period at slow_cold and 3.6 V.
 .options method=gear reltol=1e-4 chgtol=1e-15
 .control
-* Twelve whole CLK periods hold a start-up of four and eight periods in
-* order; the record ends 65 ns after edge 12. State K has Qi = 1 where
-* bit i-1 of K is set.
+* Each record holds twelve whole CLK periods after the first rising edge,
+* room for a start of four and eight periods in order, and ends 65 ns after
+* edge 12. That edge comes at 15.635 us with CLK starting low and half a
+* period later with CLK starting high.
+* Run start_low_K forces MB1, Q1, MB2 and Q2 to bits 0 to 3 of K; run
+* start_high_K forces MB1 and Q1 to bit 0 of K and MB2 and Q2 to bit 1.
+alterparam clk_start = 0
+alterparam mb1 = 0
 alterparam q1 = 0
+alterparam mb2 = 0
 alterparam q2 = 0
-alterparam q3 = 0
-alterparam q4 = 0
 reset
 tran 20n 15.7u 0 20n
-wrdata start_0.txt v(clk) v(p1) v(p2) v(p3) v(p4)
+wrdata start_low_0.txt v(clk) v(p1) v(p2) v(p3) v(p4) v(xs.xff1.mb) v(xs.q1) v(xs.xff2.mb) v(xs.q2)
 
-alterparam q1 = 1
-alterparam q2 = 0
-alterparam q3 = 0
-alterparam q4 = 0
-reset
-tran 20n 15.7u 0 20n
-wrdata start_1.txt v(clk) v(p1) v(p2) v(p3) v(p4)
-
+alterparam clk_start = 0
+alterparam mb1 = 1
 alterparam q1 = 0
-alterparam q2 = 1
-alterparam q3 = 0
-alterparam q4 = 0
-reset
-tran 20n 15.7u 0 20n
-wrdata start_2.txt v(clk) v(p1) v(p2) v(p3) v(p4)
-
-alterparam q1 = 1
-alterparam q2 = 1
-alterparam q3 = 0
-alterparam q4 = 0
-reset
-tran 20n 15.7u 0 20n
-wrdata start_3.txt v(clk) v(p1) v(p2) v(p3) v(p4)
-
-alterparam q1 = 0
+alterparam mb2 = 0
 alterparam q2 = 0
-alterparam q3 = 1
-alterparam q4 = 0
 reset
 tran 20n 15.7u 0 20n
-wrdata start_4.txt v(clk) v(p1) v(p2) v(p3) v(p4)
+wrdata start_low_1.txt v(clk) v(p1) v(p2) v(p3) v(p4) v(xs.xff1.mb) v(xs.q1) v(xs.xff2.mb) v(xs.q2)
 
+alterparam clk_start = 0
+alterparam mb1 = 0
 alterparam q1 = 1
+alterparam mb2 = 0
 alterparam q2 = 0
-alterparam q3 = 1
-alterparam q4 = 0
 reset
 tran 20n 15.7u 0 20n
-wrdata start_5.txt v(clk) v(p1) v(p2) v(p3) v(p4)
+wrdata start_low_2.txt v(clk) v(p1) v(p2) v(p3) v(p4) v(xs.xff1.mb) v(xs.q1) v(xs.xff2.mb) v(xs.q2)
 
-alterparam q1 = 0
-alterparam q2 = 1
-alterparam q3 = 1
-alterparam q4 = 0
-reset
-tran 20n 15.7u 0 20n
-wrdata start_6.txt v(clk) v(p1) v(p2) v(p3) v(p4)
-
+alterparam clk_start = 0
+alterparam mb1 = 1
 alterparam q1 = 1
-alterparam q2 = 1
-alterparam q3 = 1
-alterparam q4 = 0
-reset
-tran 20n 15.7u 0 20n
-wrdata start_7.txt v(clk) v(p1) v(p2) v(p3) v(p4)
-
-alterparam q1 = 0
+alterparam mb2 = 0
 alterparam q2 = 0
-alterparam q3 = 0
-alterparam q4 = 1
 reset
 tran 20n 15.7u 0 20n
-wrdata start_8.txt v(clk) v(p1) v(p2) v(p3) v(p4)
+wrdata start_low_3.txt v(clk) v(p1) v(p2) v(p3) v(p4) v(xs.xff1.mb) v(xs.q1) v(xs.xff2.mb) v(xs.q2)
 
-alterparam q1 = 1
-alterparam q2 = 0
-alterparam q3 = 0
-alterparam q4 = 1
-reset
-tran 20n 15.7u 0 20n
-wrdata start_9.txt v(clk) v(p1) v(p2) v(p3) v(p4)
-
+alterparam clk_start = 0
+alterparam mb1 = 0
 alterparam q1 = 0
-alterparam q2 = 1
-alterparam q3 = 0
-alterparam q4 = 1
-reset
-tran 20n 15.7u 0 20n
-wrdata start_10.txt v(clk) v(p1) v(p2) v(p3) v(p4)
-
-alterparam q1 = 1
-alterparam q2 = 1
-alterparam q3 = 0
-alterparam q4 = 1
-reset
-tran 20n 15.7u 0 20n
-wrdata start_11.txt v(clk) v(p1) v(p2) v(p3) v(p4)
-
-alterparam q1 = 0
+alterparam mb2 = 1
 alterparam q2 = 0
-alterparam q3 = 1
-alterparam q4 = 1
 reset
 tran 20n 15.7u 0 20n
-wrdata start_12.txt v(clk) v(p1) v(p2) v(p3) v(p4)
+wrdata start_low_4.txt v(clk) v(p1) v(p2) v(p3) v(p4) v(xs.xff1.mb) v(xs.q1) v(xs.xff2.mb) v(xs.q2)
 
-alterparam q1 = 1
-alterparam q2 = 0
-alterparam q3 = 1
-alterparam q4 = 1
-reset
-tran 20n 15.7u 0 20n
-wrdata start_13.txt v(clk) v(p1) v(p2) v(p3) v(p4)
-
+alterparam clk_start = 0
+alterparam mb1 = 1
 alterparam q1 = 0
-alterparam q2 = 1
-alterparam q3 = 1
-alterparam q4 = 1
+alterparam mb2 = 1
+alterparam q2 = 0
 reset
 tran 20n 15.7u 0 20n
-wrdata start_14.txt v(clk) v(p1) v(p2) v(p3) v(p4)
+wrdata start_low_5.txt v(clk) v(p1) v(p2) v(p3) v(p4) v(xs.xff1.mb) v(xs.q1) v(xs.xff2.mb) v(xs.q2)
 
+alterparam clk_start = 0
+alterparam mb1 = 0
 alterparam q1 = 1
-alterparam q2 = 1
-alterparam q3 = 1
-alterparam q4 = 1
+alterparam mb2 = 1
+alterparam q2 = 0
 reset
 tran 20n 15.7u 0 20n
-wrdata start_15.txt v(clk) v(p1) v(p2) v(p3) v(p4)
+wrdata start_low_6.txt v(clk) v(p1) v(p2) v(p3) v(p4) v(xs.xff1.mb) v(xs.q1) v(xs.xff2.mb) v(xs.q2)
+
+alterparam clk_start = 0
+alterparam mb1 = 1
+alterparam q1 = 1
+alterparam mb2 = 1
+alterparam q2 = 0
+reset
+tran 20n 15.7u 0 20n
+wrdata start_low_7.txt v(clk) v(p1) v(p2) v(p3) v(p4) v(xs.xff1.mb) v(xs.q1) v(xs.xff2.mb) v(xs.q2)
+
+alterparam clk_start = 0
+alterparam mb1 = 0
+alterparam q1 = 0
+alterparam mb2 = 0
+alterparam q2 = 1
+reset
+tran 20n 15.7u 0 20n
+wrdata start_low_8.txt v(clk) v(p1) v(p2) v(p3) v(p4) v(xs.xff1.mb) v(xs.q1) v(xs.xff2.mb) v(xs.q2)
+
+alterparam clk_start = 0
+alterparam mb1 = 1
+alterparam q1 = 0
+alterparam mb2 = 0
+alterparam q2 = 1
+reset
+tran 20n 15.7u 0 20n
+wrdata start_low_9.txt v(clk) v(p1) v(p2) v(p3) v(p4) v(xs.xff1.mb) v(xs.q1) v(xs.xff2.mb) v(xs.q2)
+
+alterparam clk_start = 0
+alterparam mb1 = 0
+alterparam q1 = 1
+alterparam mb2 = 0
+alterparam q2 = 1
+reset
+tran 20n 15.7u 0 20n
+wrdata start_low_10.txt v(clk) v(p1) v(p2) v(p3) v(p4) v(xs.xff1.mb) v(xs.q1) v(xs.xff2.mb) v(xs.q2)
+
+alterparam clk_start = 0
+alterparam mb1 = 1
+alterparam q1 = 1
+alterparam mb2 = 0
+alterparam q2 = 1
+reset
+tran 20n 15.7u 0 20n
+wrdata start_low_11.txt v(clk) v(p1) v(p2) v(p3) v(p4) v(xs.xff1.mb) v(xs.q1) v(xs.xff2.mb) v(xs.q2)
+
+alterparam clk_start = 0
+alterparam mb1 = 0
+alterparam q1 = 0
+alterparam mb2 = 1
+alterparam q2 = 1
+reset
+tran 20n 15.7u 0 20n
+wrdata start_low_12.txt v(clk) v(p1) v(p2) v(p3) v(p4) v(xs.xff1.mb) v(xs.q1) v(xs.xff2.mb) v(xs.q2)
+
+alterparam clk_start = 0
+alterparam mb1 = 1
+alterparam q1 = 0
+alterparam mb2 = 1
+alterparam q2 = 1
+reset
+tran 20n 15.7u 0 20n
+wrdata start_low_13.txt v(clk) v(p1) v(p2) v(p3) v(p4) v(xs.xff1.mb) v(xs.q1) v(xs.xff2.mb) v(xs.q2)
+
+alterparam clk_start = 0
+alterparam mb1 = 0
+alterparam q1 = 1
+alterparam mb2 = 1
+alterparam q2 = 1
+reset
+tran 20n 15.7u 0 20n
+wrdata start_low_14.txt v(clk) v(p1) v(p2) v(p3) v(p4) v(xs.xff1.mb) v(xs.q1) v(xs.xff2.mb) v(xs.q2)
+
+alterparam clk_start = 0
+alterparam mb1 = 1
+alterparam q1 = 1
+alterparam mb2 = 1
+alterparam q2 = 1
+reset
+tran 20n 15.7u 0 20n
+wrdata start_low_15.txt v(clk) v(p1) v(p2) v(p3) v(p4) v(xs.xff1.mb) v(xs.q1) v(xs.xff2.mb) v(xs.q2)
+
+alterparam clk_start = 1
+alterparam mb1 = 0
+alterparam q1 = 0
+alterparam mb2 = 0
+alterparam q2 = 0
+reset
+tran 20n 16.325u 0 20n
+wrdata start_high_0.txt v(clk) v(p1) v(p2) v(p3) v(p4) v(xs.xff1.mb) v(xs.q1) v(xs.xff2.mb) v(xs.q2)
+
+alterparam clk_start = 1
+alterparam mb1 = 1
+alterparam q1 = 1
+alterparam mb2 = 0
+alterparam q2 = 0
+reset
+tran 20n 16.325u 0 20n
+wrdata start_high_1.txt v(clk) v(p1) v(p2) v(p3) v(p4) v(xs.xff1.mb) v(xs.q1) v(xs.xff2.mb) v(xs.q2)
+
+alterparam clk_start = 1
+alterparam mb1 = 0
+alterparam q1 = 0
+alterparam mb2 = 1
+alterparam q2 = 1
+reset
+tran 20n 16.325u 0 20n
+wrdata start_high_2.txt v(clk) v(p1) v(p2) v(p3) v(p4) v(xs.xff1.mb) v(xs.q1) v(xs.xff2.mb) v(xs.q2)
+
+alterparam clk_start = 1
+alterparam mb1 = 1
+alterparam q1 = 1
+alterparam mb2 = 1
+alterparam q2 = 1
+reset
+tran 20n 16.325u 0 20n
+wrdata start_high_3.txt v(clk) v(p1) v(p2) v(p3) v(p4) v(xs.xff1.mb) v(xs.q1) v(xs.xff2.mb) v(xs.q2)
 .endc
 .end

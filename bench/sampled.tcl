@@ -257,3 +257,22 @@ proc sampled::write_text {path text} {
     puts -nonewline $channel $text
     close $channel
 }
+
+# ngspice on FOLDER/NAME.sp into FOLDER/NAME.log; an error line in the log
+# fails like a crash, as does a line matching the caller's own pattern
+proc sampled::simulate {folder name {also {}}} {
+    set log [file join $folder $name.log]
+    if {[catch {exec ngspice -b [file join $folder $name.sp] </dev/null >$log 2>@1} message]} {
+        sampled::fail "ngspice failed on $name.sp: $message"
+    }
+    set pattern {^\s*((Error|ERROR|Fatal|FATAL)\M|error:)|simulation\(s\) aborted|Timestep too small|no such command|Unable to open|^Undefined parameter|is not a valid}
+    if {$also ne ""} {
+        append pattern |$also
+    }
+    foreach line [split [sampled::read_text $log] \n] {
+        if {[regexp $pattern $line]} {
+            sampled::fail "ngspice on $name.sp: [string trim $line]"
+        }
+    }
+    return $log
+}

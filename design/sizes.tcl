@@ -31,11 +31,20 @@ set sizes {
     ring_flip_flop {
         logic {w 0.42 l 0.5 fingers 1}
     }
-    ring_phase {
+    ring_delay {
+        delayn {w 0.42 l 20.0 fingers 1}
+        delayp {w 0.42 l 12.0 fingers 1}
+        square {w 0.42 l 9.0 fingers 1}
         logic  {w 0.42 l 0.5 fingers 1}
-        starve {w 0.42 l 20.0 fingers 1}
-        delay  {w 0.42 l 8.0 fingers 1}
-        weak   {w 0.42 l 4.0 fingers 1}
+    }
+    ring_nor {
+        logic {w 0.42 l 0.5 fingers 1}
+    }
+    ring_nand {
+        logic {w 0.42 l 0.5 fingers 1}
+    }
+    ring_aoi {
+        logic {w 0.42 l 0.5 fingers 1}
     }
     biquad_core {
         switch {w 1.0 l 0.5 fingers 1}

@@ -208,9 +208,10 @@ Clock ring
 ----------
 
 Figures of ``signoff sim signoff/crossings.toml clock_ring --schematic
---samples 0`` for the ring bench at every crossing, on the schematic of
-``clock_ring``. The supply figure is that of the bench's second ring on
-3.6 V with its own 3.6 V CLK.
+--samples 0`` for the ring bench at every crossing, on the schematic of the
+lean ring (``clock_ring``). The supply figure is that of the bench's second
+ring on 3.6 V with its own 3.6 V CLK. The gap is the least of the phase
+gap and the complement gap.
 
 .. list-table::
    :header-rows: 1
@@ -221,63 +222,67 @@ Figures of ``signoff sim signoff/crossings.toml clock_ring --schematic
      - FRAME delay (ns)
      - Supply at 3.6 V (uA)
    * - tt
-     - 25.3
-     - 1224.0
-     - 0.62
-     - 0.669
+     - 22.6
+     - 1223.5
+     - 0.49
+     - 0.434
    * - slow_hot
-     - 41.6
-     - 1207.1
-     - 1.00
-     - 0.694
-   * - fast_hot_low_supply
-     - 30.8
-     - 1218.4
-     - 0.73
-     - 0.801
-   * - fast_cold
-     - 15.0
-     - 1234.6
-     - 0.41
-     - 0.668
-   * - sf_cold
-     - 23.8
-     - 1225.4
-     - 0.64
-     - 0.643
-   * - sf_hot
-     - 28.2
-     - 1220.9
-     - 0.68
-     - 0.796
-   * - fs_cold
-     - 23.1
-     - 1226.2
-     - 0.59
-     - 0.630
-   * - fs_hot
-     - 28.0
-     - 1221.2
-     - 0.66
-     - 0.730
-   * - slow_low_cap
-     - 27.1
-     - 1222.1
+     - 37.7
+     - 1205.3
      - 0.72
-     - 0.607
+     - 0.457
+   * - fast_hot_low_supply
+     - 28.8
+     - 1216.0
+     - 0.54
+     - 0.583
+   * - fast_cold
+     - 13.2
+     - 1233.4
+     - 0.34
+     - 0.434
+   * - sf_cold
+     - 20.0
+     - 1223.0
+     - 0.53
+     - 0.399
+   * - sf_hot
+     - 25.1
+     - 1220.1
+     - 0.55
+     - 0.545
+   * - fs_cold
+     - 20.8
+     - 1225.2
+     - 0.44
+     - 0.389
+   * - fs_hot
+     - 25.1
+     - 1219.8
+     - 0.49
+     - 0.509
+   * - slow_low_cap
+     - 24.0
+     - 1220.5
+     - 0.55
+     - 0.359
    * - fast_high_cap
-     - 24.1
-     - 1225.1
-     - 0.58
-     - 0.801
+     - 22.2
+     - 1223.5
+     - 0.45
+     - 0.583
    * - limit
      - at least 10
      - at least 1200
      -
      - at most 1.5
 
-Every ring row holds at every crossing. The least gap is at fast_cold,
-where the starving devices conduct most, and the least width at slow_hot.
+Every ring row holds at every crossing. The delay copies are fastest at
+fast_cold, which sets the least gap, and slowest at slow_hot, which sets
+the least width, so both crossings are also rows of every ``signoff run``
+(``ring_gap_fast_cold`` and ``ring_phase_width_slow_hot``). The first
+ring's least gap was 15.0 ns at fast_cold and its least width 1207.1 ns
+at slow_hot.
 
 Whole filter
 ------------
@@ -286,7 +291,8 @@ The distortion bench of ``biquad_lpf`` was run at the four crossings where
 a buffer pass or headroom row misses, by ``signoff sim
 signoff/crossings.toml distortion --schematic --samples 0 --corner
 CROSSING`` (with ``--out`` for runs side by side), on the schematic with
-the transistor ring. Every record was in order.
+the transistor ring. Every record was in order. The figures are those of
+the lean ring, with the first ring's in parentheses.
 
 .. list-table::
    :header-rows: 1
@@ -296,28 +302,28 @@ the transistor ring. Every record was in order.
      - Supply (uA)
      - Output amplitude (V)
    * - fast_hot_low_supply
-     - -52.9
-     - 7.95
-     - 0.487
+     - -51.8 (-52.9)
+     - 7.74 (7.95)
+     - 0.489 (0.487)
    * - sf_hot
-     - -53.7
-     - 9.12
-     - 0.492
+     - -53.3 (-53.7)
+     - 8.86 (9.12)
+     - 0.493 (0.492)
    * - slow_hot
-     - -55.0
-     - 5.90
-     - 0.495
+     - -53.4 (-55.0)
+     - 5.69 (5.90)
+     - 0.496 (0.495)
    * - fs_hot
-     - -59.6
-     - 8.80
-     - 0.494
+     - -58.9 (-59.6)
+     - 8.56 (8.80)
+     - 0.495 (0.494)
    * - limit
      - at most -50
      - at most 10
      -
 
 The filter meets the THD and supply rows at these crossings on the
-schematic, with 2.9 dB of THD margin at fast_hot_low_supply against 4.0 dB
-at the specification's worst corner (fast_hot, -57.4 dB). The pass misses
+schematic, with 1.8 dB of THD margin at fast_hot_low_supply against 6.4 dB
+at the specification's worst corner (fast_hot, -56.4 dB). The pass misses
 above therefore cost filter margin but do not break a row before
 extraction. The response bench was not run at the crossings.

@@ -25,9 +25,10 @@ Findings of the first review
      - With D1 = NOR(Q2, Q3, Q4) every power-up state falls into a six-state
        loop with two phases high at once.
      - blocker
-     - D1 = NOR(Q1, Q2, Q3) in ``netlist/clock_ring.spice``.
-     - Row ``ring_start`` (bench ``clock_ring_start``, the 16 power-up
-       states forced in turn) at three corners on the schematic, in every
+     - D1 = NOR(Q1, Q2, Q3) in the first ring. The lean ring is a two-bit
+       Johnson counter, whose four states are all legal.
+     - Row ``ring_start`` (bench ``clock_ring_start``, 20 forced states of
+       the four latches) at three corners on the schematic, in every
        ``signoff run``. Open: the same on the extracted ring.
    * - 2
      - THD fails with the budgeted buffer tails
@@ -230,7 +231,7 @@ added). Their findings 6 to 10 are entered here as 12 to 16.
        reference share of the buffers is halved.
      - Row ``ring_supply`` (a loaded ring on 3.6 V with 20 ns CLK edges,
        at most 1.5 uA) at three corners on the schematic, 0.80 uA at
-       fast_hot in the single-deck bench
+       fast_hot with the first ring and 0.58 uA with the lean ring
        (``signoff sim signoff/biquad_lpf.toml clock_ring --schematic
        --corner fast_hot``). Open: the same on the extracted ring.
    * - 14
@@ -512,7 +513,8 @@ filter records.
        the step, with the same phase order and edges within 0.1 ns, is
        still to be made. Flip-flops on two non-overlapping clocks are the
        design alternative.
-     - Open: the convergence runs.
+     - Closed for the lean ring by the convergence runs of finding 47,
+       whose margin is shown by the load sweep of finding 46.
    * - 29
      - The ring bench takes a large part of CI and the filter benches do
        not fit it
@@ -528,7 +530,9 @@ filter records.
        short whole-filter run, with the whole filter at every corner
        outside CI as the cross-check. Until then the filter benches run
        outside CI.
-     - The CI time record of this change. Open: the filter benches in CI,
+     - The CI time record of this change. With the lean ring a corner
+       takes about 26 s for ``clock_ring``, 115 s for ``clock_ring_start``
+       and 55 s for ``clock_ring_margin``. Open: the filter benches in CI,
        see findings 37 and 38.
    * - 30
      - No CI row holds the supply total
@@ -594,7 +598,7 @@ filter records.
      - A convergence pair per bench (half the step and a tenth of the
        reltol, agreeing within 0.02 kHz and 0.05 dB) before the settings
        are fixed.
-     - Open with finding 28.
+     - The pairs of finding 47 on the lean ring.
    * - 36
      - The listed misses rest on the core at tt
      - The Cs1 and Cs3 misses are judged on the core bench at tt only, and
@@ -684,7 +688,12 @@ project, one simulation at a time.
      - major
      - The distortion rows are judged outside CI on the whole filter. A
        CI stand-in waits for finding 38.
-     - Open.
+     - Open. With the lean ring the whole filter reads -61.5 dB at
+       slow_cold, 1.5 dB from the core. On the core with ideal phases at
+       slow_cold, phase edges of 1 ns read -60.6 dB and of 10 ns -64.0 dB
+       against -63.0 dB at 5 ns, so the edges of the phase lines account
+       for differences of this size (Filter netlists and schematic
+       benches, section Second simulations).
    * - 42
      - The Cs2 fault on the whole filter is caught by a small margin
      - The cut gives 8.880 kHz at tt against the 9 kHz limit. It scales
@@ -729,3 +738,184 @@ project, one simulation at a time.
      - Accepted: about 40 core-minutes on top of the filter benches, and
        the outside-CI run then prints every row.
      - None.
+
+Third round of the plan review
+------------------------------
+
+The plan's sections Clock ring, CI budget and Stretch rows went to a
+reviewer before the lean ring was built, with a probe of two-bit Johnson
+rings. The reviewer stopped after three serious faults. They are that
+round's findings 11 to 13, given below with the ring as built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 26 8 26 22
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 46
+     - A lean ring stops with a little load on CKB
+     - A probe with its master inverter at L 2 um stayed in phase 4 with
+       10 fF from CKB to VSS at tt and slow_cold, also at reltol 1e-6 and
+       a 2 ns step. The slave keeper pulled the slowed master inverter's
+       output from 3.30 V to 0.58 V and the master flipped.
+     - blocker
+     - Flip-flops of clocked inverters with clocked keepers, whose
+       latches cannot both pass data under an overlap of CK and CKB. Rows
+       ``ring_load_margin`` (three corners) and
+       ``ring_load_margin_mismatch`` (eight samples at tt) add 20 to
+       640 fF in doubling steps on CK alone and on CKB alone until the
+       ring fails, and hold the largest load held on both to at least
+       40 fF.
+     - ``signoff sim signoff/biquad_lpf.toml clock_ring_margin --schematic
+       --samples 0 --corner tt,slow_cold,fast_hot``: 80 fF on CK at every
+       corner (160 fF fails: the slow CK edge lets the ring advance twice
+       in a period), 160, 640 and 640 fF on CKB; the eight samples hold
+       80 fF. Open: three times the extracted wiring load of CK and CKB on
+       the extracted ring.
+   * - 47
+     - The order check at loose tolerances tests the solver
+     - At reltol 1e-3 a probe advanced on falling CLK edges: a master
+       node held near 0 V for 560 ns jumped to 2.51 V in one 1.23 ns step
+       with its input gate off.
+     - major
+     - The ring's margin is shown by the load sweep of finding 46.
+       Tolerance runs are convergence checks only, made on full-length
+       records: response and distortion at tt and fast_hot at the bench
+       settings and with half the maximum step and a tenth of reltol and
+       chgtol.
+     - Filter netlists and schematic benches, section Simulation of the
+       ring: the figures agree within the bounds of 0.02 kHz, 0.1 dB and
+       0.5 dB of THD.
+   * - 48
+     - The CI budget closes only at a cost ratio not yet reached
+     - The locked rows need about 26.9 ms of whole-filter time, about
+       150 minutes on two cores at the probe's 10.9 times the ideal-phase
+       core.
+     - major
+     - ``make cost`` measures the ratio on the first 40 us of the
+       distortion deck, and ``cost_stages`` gives the time points each
+       stage of the ring adds. The ring as built is 1.7 times faster than
+       the first ring on that deck, about 11 times the core, not the 5 of
+       the plan. The levers of the plan's CI budget and the time table on
+       two cores follow with the filter rows in CI.
+     - Filter netlists and schematic benches, section Simulation of the
+       ring. Open: the CI time table on two cores.
+
+Review of the lean ring
+-----------------------
+
+The ring as first drawn (phases from the gates, complements from
+inverters, a square stage of L 6 um) went with the requirements and the
+plan to a reviewer with no part in it, who ran its own decks at the
+corners, 16 crossings, mismatch, CLK edges of 1 to 20 ns, duty cycles of
+30% and 70%, loads on CK and CKB and planted faults in copies of the
+project, and stopped after four serious faults. Finding 55 was found by
+the filter's distortion bench on the same ring.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 26 8 26 22
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 49
+     - The gap falls below 10 ns cold at high supply
+     - ff, -40 C, 3.6 V: 8.2 ns (8.22 ns at a 1 ns step and reltol 1e-6),
+       also 9.2 to 10.0 ns at fs, tt and sf at -40 C. The delay copies are
+       fastest cold and at high supply, which no corner pairs. The slowest
+       crossing, ss at 125 C and 3.0 V, sets the least width.
+     - major
+     - Square stage at L 9 um and junction areas on every device. Rows
+       ``ring_gap_fast_cold`` (fast_hot at -40 C) and
+       ``ring_phase_width_slow_hot`` (slow_cold at 125 C) in every
+       ``signoff run``.
+     - ``signoff sim signoff/biquad_lpf.toml clock_ring --schematic
+       --samples 0 --corner tt,slow_cold,fast_hot``: gap 13.2 ns at
+       fast_hot and -40 C, width 1205.3 ns at slow_cold and 125 C.
+   * - 50
+     - The start bench could not run on the new ring
+     - Its ``.ic`` named the old ring's slave nodes, and its script
+       expected sixteen phase patterns before the first edge, which two
+       bits cannot show.
+     - major
+     - The bench forces the four latch nodes (both masters and both
+       slaves) in their 16 states with CLK starting low, and the two
+       masters in their four states with CLK starting high, records the
+       latch nodes and checks each forced state, the order and one rise a
+       period per phase.
+     - Row ``ring_start``: 0 CLK periods at tt, slow_cold and fast_hot.
+       ``tests/cases/test_ring_start.tcl``.
+   * - 51
+     - The ring bench cannot see a union dip or a late complement
+     - PA made as NAND(P1B, P2B) dipped to 0 V for 15.1 ns between P1
+       and P2, and a slow complement inverter left the pfets of two
+       switches of disjoint phases on together for 5.5 ns. The bench
+       passed both.
+     - major
+     - The bench records all 17 outputs. The script fails a dip of a
+       union at its inner boundaries, a runt on any output, an output
+       that crosses half VDD other than its phases require in a frame and
+       FRAME more than 10 ns off P1, and ``gap_ns`` is the least of the
+       phase gap and the complement gap at 90% of VDD.
+     - ``tests/cases/test_ring_phases.tcl``. The union fault planted in a
+       copy fails the script, and the slow complement gives a gap of
+       3.9 ns against the 10 ns of ``ring_gap``.
+   * - 52
+     - The whole filter costs about 8.5 times the ideal-phase core
+     - The distortion deck cut to 45 us took 216.9 s with the ring and
+       25.5 s with ideal phases in its place. 5 ns CLK edges took 230.7 s.
+     - major
+     - As finding 48.
+     - As finding 48.
+   * - 53
+     - The library cannot draw the ring
+     - The transmission-gate generator takes one L for both devices and
+       wires a switch or an inverter. The delay copy (nfet L 20 um, pfet
+       L 12 um), the clocked inverters and the NAND, NOR and AOI stacks
+       are none of these.
+     - minor
+     - A device row with a length per device and series wiring, before
+       the ring's layout. The schematic carries the junction areas of a
+       one-contact row meanwhile.
+     - Open with the ring's layout.
+   * - 54
+     - An inner node of the AOI gate had the name of a port
+     - The AOI's series node was named PA, a port of ``clock_ring``.
+     - minor
+     - Renamed.
+     - ``netlist/clock_ring.spice``.
+   * - 55
+     - The THD follows the order of the two gates of each switch
+     - With each phase from its gate and the complement from an inverter
+       the nfet of a switch turned off before its pfet. The whole filter
+       read -56.9, -53.9 and -50.5 dB at tt, slow_cold and fast_hot
+       against -61.4, -57.6 and -57.4 dB with the first ring, and the same
+       ring with the square stage at L 8 um read -50.5 dB at fast_hot.
+     - blocker
+     - The gate gives the complement and an inverter the phase. The
+       filter then reads -60.2, -61.5 and -56.4 dB.
+     - ``signoff sim signoff/filter_benches.toml distortion --schematic
+       --samples 0 --corner C`` (Filter netlists and schematic benches,
+       section Simulation of the ring). Rows ``thd`` and ``thd_corners``
+       outside CI until the filter's rows run in CI.
+
+   * - 56
+     - A phase pulses once at power-up with CLK high
+     - With CLK high at power-up both slaves take their masters' levels
+       at once, and the decoders put out a full-swing pulse of about 15 ns
+       on a third phase before the first CLK edge (P4 from 1.9 to 16.5 ns
+       in a start-up record at tt, P1 high at the start).
+     - minor
+     - None: it comes before the first CLK edge, the counter then moves
+       one bit a period, and the output is valid only from FRAME.
+     - ``clock_ring_start`` records with CLK starting high; the start row
+       holds at 0 CLK periods.

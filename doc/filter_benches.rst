@@ -113,8 +113,14 @@ draw makes from the signal itself are not covered by the bench.
 Where the benches run
 ---------------------
 
-A run of the whole filter costs about a second of one core for each
-simulated microsecond, and more when the machine is loaded. The locked
+The figures and times on this page were made with the first clock ring
+(four one-hot flip-flops and eight delay drivers). With it a run of the
+whole filter costs about a second of one core for each simulated
+microsecond, and more when the machine is loaded. The lean ring halves
+that, and its response and distortion figures at the three corners are
+given in Filter netlists and schematic benches, section Simulation of the
+ring; the mismatch samples and the stretch benches have not been run on
+it. The locked
 rows need eleven runs of the response bench and eleven of the distortion
 bench (three corners and eight mismatch samples at tt), about 400
 core-minutes in all, against the 120 core-minutes of a 60-minute CI run on

@@ -150,7 +150,7 @@ run of that length. A single seeded run is made instead, and its
 statistical uncertainty is estimated from the periodogram. The
 configuration runs the bench with 600 frames.
 
-The ring is started one-hot with Q1 = 1 by ``.ic`` on its slave nodes, as
+The ring is started in phase 1 with both counter bits low by ``.ic``, as
 in the ring bench. Phase 1 then rises again 4.375 us after the start, and
 each phase follows its CLK edge. A source changes 0.2 us after the CLK
 edge that starts its phase, about 0.16 us after the phase has risen, and

@@ -101,46 +101,289 @@ Clock ring
 ----------
 
 CLK enters a long-channel inverter (W 0.42 um, L 4 um), which keeps the
-crossover current of 20 ns edges small, and two minimum inverters give CK
-and CKB. Four positive-edge master-slave flip-flops of transmission gates
-form the ring, the first fed by NOR(Q1, Q2, Q3). The halves and unions are
-taken from pairs of stages that never change together, so they do not
-glitch inside a half: QA = NOR(Q3, Q4), QB = NOR(Q1, Q2), Q13 = NOR(Q2, Q4)
-and Q234 = NOT Q1.
+crossover current of 20 ns edges small and gives CKB, and a minimum
+inverter gives CK. Two positive-edge master-slave flip-flops form a
+two-bit Johnson counter: the first takes the complement of Q2 and the
+second takes Q1, so the states Q1 Q2 = 00, 10, 11 and 01 are phases 1 to
+4. Every state is legal and one bit changes at each CLK edge, so the
+counter needs no start-up logic and no output can glitch inside the
+periods of its phases.
 
-Each of the eight signals goes through a phase driver that delays its
-rising edge and passes its falling edge at once, so a phase rises only after
-every phase of a disjoint set has fallen. The delay is two inverters, the
-first starved in its pull-down and the second in its pull-up by a
-long-channel device (W 0.42 um, L 20 um) with its gate on the rail. The
-starving device sits next to the output node, where it is pinched off, so
-its channel charge does not share onto the node. The slow edge then drives
-a NAND whose pfet on the delayed input is long (L 4 um), so little current
-crosses the NAND while the edge rises. The NAND gives the complement and an
-inverter the phase. All other devices are W 0.42 um and L 0.5 um.
+Each latch is a clocked inverter held by a clocked inverter. While CK and
+CKB overlap high both latches of a flip-flop can only pull down, and while
+they overlap low only pull up, so an overlap cannot pass data through
+both. A slow CK edge can: with 160 fF added on CK the ring advances twice
+in a period (row ``ring_load_margin``).
+
+Each bit has one delayed copy. A slow inverter (nfet L 20 um, pfet L 12 um)
+charges the gate of a long-channel inverter (L 9 um), which squares the
+edge and sets the delay without added capacitance, and a minimum inverter
+gives the copy's complement. Each output is decoded one gate deep from the
+bit whose change ends its period and the copy of the bit whose change
+starts it, so it falls as soon as the counter moves and rises one delay
+later.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Output
+     - Logic
+     - Complement gate
+   * - P1
+     - not Q1 and not D2
+     - NAND(Q1B, D2B)
+   * - P2
+     - D1 and not Q2
+     - NAND(Q2B, D1)
+   * - P3
+     - Q1 and D2
+     - NAND(Q1, D2)
+   * - P4
+     - Q2 and not D1
+     - NAND(Q2, D1B)
+   * - PA
+     - not Q2 and not D2
+     - NAND(Q2B, D2B)
+   * - PB
+     - Q2 and D2
+     - NAND(Q2, D2)
+   * - P13
+     - Q1 and D2, or not Q1 and not D2
+     - AOI(Q1, D2, Q1B, D2B)
+   * - P234
+     - Q2 or D1
+     - NOR(Q2, D1)
+
+The gate gives the complement and an inverter the phase, so the pfet of
+every switch turns off before its nfet and turns on before it. With the
+phase taken from the gate and the complement from an inverter, the THD of
+the whole filter at fast_hot was -50.5 dB against -56.4 dB as built
+(Design review, finding 55). FRAME is P1B through its own inverter. Every
+other device is W 0.42 um and L 0.5 um, and every device carries the
+junction areas of a one-contact device row (0.12 um2 and 1.42 um). The
+ring holds 110 devices against the 204 of the first ring, which had four
+one-hot flip-flops and a starved delay driver on each of its eight
+signals.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+     - fast_hot at -40 C
+     - slow_cold at 125 C
+     - Row
+   * - least gap (ns)
+     - 22.6
+     - 24.0
+     - 22.2
+     - 13.2
+     -
+     - at least 10
+   * - least width of P1 to P4 (ns)
+     - 1223.5
+     - 1220.5
+     - 1223.5
+     - 1233.4
+     - 1205.3
+     - at least 1200
+   * - supply at 3.6 V (uA)
+     - 0.434
+     - 0.359
+     - 0.583
+     -
+     -
+     - at most 1.5
+   * - start (CLK periods)
+     - 0
+     - 0
+     - 0
+     -
+     -
+     - at most 4
+   * - load held on CK / CKB (fF)
+     - 80 / 160
+     - 80 / 640
+     - 80 / 640
+     -
+     -
+     - at least 40 on each
+
+The gap is the least of the phase gap at 10% of VDD and the complement gap
+at 90% of VDD, and the complement gap sets it everywhere, 0.7 to 1.2 ns
+below the phase gap. The figures are those of ``signoff sim
+signoff/biquad_lpf.toml clock_ring --schematic --samples 0 --corner
+tt,slow_cold,fast_hot``, which also runs the two crossing rows, and of the
+same command for ``clock_ring_start`` and ``clock_ring_margin``. The eight
+mismatch samples at tt (``--samples 8 --corner tt``) hold 80 fF on CK and
+160 to 640 fF on CKB. The CK limit lies between 100 and 120 fF at tt, where
+the CK edge takes about 9 ns, and the order held in the sweep at reltol
+1e-5 and a 5 ns step too. Above 160 fF on CKB the figure depends on the
+record length and the solver settings, and CK sets the row everywhere.
 
 Simulation of the ring
 ----------------------
 
-With the kit's models the whole filter costs about a second of CPU time
-for each microsecond simulated. The ring's edges set nearly every time
-point (1765 accepted points a frame at tt, two thirds of them at the CLK
-rising edges), and the core's devices are evaluated at each of them. A
-40 us run of the ring alone took 45% of the time of the whole filter,
-while the core with ideal phases takes 11 s for 655 us at reltol 1e-4.
+The ring's edges set most time points of the whole filter, and the core's
+devices are evaluated at each of them, so the ring's simulation cost is a
+design figure. ``make cost`` (``signoff sim signoff/cost.toml cost
+--schematic --corner tt``) runs the first 40 us of the distortion deck on
+the whole filter and then on the core with ideal phases
+(``bench/cost_core.sp``, 20 ns gaps and 5 ns edges), one after the other
+on one core, and prints the CPU seconds, accepted time points and Newton
+iterations of each run and their ratios. Three runs, made while two other
+simulations shared the machine, gave the following.
 
-The ring is numerically fragile. With the default charge tolerance its
-small nodes hold less charge than the tolerance, so the step is bounded by
-the maximum step and the Newton iterations alone, and a flip-flop can
-settle into the wrong state at a clock edge. The ring then runs out of
-order without any ngspice error. Runs of the whole filter at fast_hot with
-maximum steps of 10, 20 and 50 ns each showed one to three FRAME edges out
-of place in 100 frame periods. A charge tolerance of 1e-13 or a reltol of
-1e-3 put most periods out of order, and a charge tolerance of 1e-15 ran
-300 us at fast_hot in order at 1.5 times the cost. The filter benches
-therefore run at ``method=gear reltol=1e-4 chgtol=1e-15`` with a maximum
-step of 20 ns, and every measurement script fails when FRAME is not
-periodic or a phase is out of order.
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Whole filter (CPU s)
+     - Core on ideal phases (CPU s)
+     - Cost ratio
+   * - 1
+     - 24.6
+     - 2.27
+     - 10.9
+   * - 2
+     - 25.2
+     - 2.88
+     - 8.8
+   * - 3
+     - 24.3
+     - 1.91
+     - 12.7
+
+The counts repeat exactly: 11,889 accepted points and 53,367 Newton
+iterations for the whole filter against 3,835 and 11,092 for the core, a
+points ratio of 3.10 and an iteration ratio of 4.81. The first ring took
+41.5 s, 14,013 points and 68,232 iterations on the same deck. The plan's
+ratio of 5 is not met. ``signoff sim signoff/cost.toml cost_stages
+--schematic --corner tt`` runs the ring alone under CLK for the same
+40 us, adding one stage at a time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stages
+     - Accepted points
+     - Points added
+     - CPU s
+   * - CLK source alone
+     - 2434
+     -
+     - 0.007
+   * - input inverters
+     - 5831
+     - 3397
+     - 0.21
+   * - flip-flops
+     - 7512
+     - 1681
+     - 2.75
+   * - delay copies
+     - 9793
+     - 2281
+     - 4.27
+   * - decoders and FRAME
+     - 11352
+     - 1559
+     - 11.9
+   * - the core added (whole filter)
+     - 11889
+     - 537
+     - 24.3
+
+At these tolerances each switching inverter costs about 40 time points
+wherever its edge does not coincide with another, whatever the edge rate.
+The input inverters add their cluster on both CLK edges, the flip-flops
+and decoders share much of it, and the delay copies add a second cluster
+about 20 ns after each rising edge. The ring's 110 devices also more than
+double the work of each Newton iteration, which makes the cost ratio about
+3.5 times the points ratio. CLK edges of 5 ns in place of 20 ns saved 4%
+of the whole filter's time on a probe of this ring.
+
+The first ring was numerically fragile: at the default charge tolerance
+its small nodes held less charge than the tolerance, and runs of the whole
+filter went out of order without an ngspice error. The filter benches keep
+``method=gear reltol=1e-4 chgtol=1e-15`` with a maximum step of 20 ns. The
+lean ring's margin is shown by its load sweep, not by tolerances, and the
+convergence runs below repeat the full-length response and distortion
+runs at tt and fast_hot with half the maximum step and a tenth of reltol
+and chgtol (``reltol=1e-5 chgtol=1e-16``, 10 ns), each by ``signoff sim
+signoff/filter_benches.toml BENCH --schematic --samples 0 --corner C`` in
+a copy of the project whose decks carry the changed line.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, bench settings
+     - tt, tightened
+     - fast_hot, bench settings
+     - fast_hot, tightened
+     - Bound
+   * - bandwidth (kHz)
+     - 10.399
+     - 10.398
+     - 10.186
+     - 10.186
+     - 0.02
+   * - attenuation at 30 kHz (dB)
+     - 33.447
+     - 33.426
+     - 32.907
+     - 32.904
+     - 0.1
+   * - dc gain (dB)
+     - -0.043
+     - -0.044
+     - -0.138
+     - -0.139
+     - 0.1
+   * - THD (dB)
+     - -60.18
+     - -60.11
+     - -56.44
+     - -56.54
+     - 0.5
+
+The whole filter with the lean ring, run by the same command at the bench
+settings, beside the first ring's figures (Filter benches).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - bandwidth (kHz)
+     - 10.399 (10.378)
+     - 10.580 (10.569)
+     - 10.186 (10.157)
+   * - attenuation at 30 kHz (dB)
+     - 33.45 (33.62)
+     - 35.12 (35.11)
+     - 32.91 (33.04)
+   * - dc gain (dB)
+     - -0.043 (-0.055)
+     - 0.006 (0.002)
+     - -0.138 (-0.159)
+   * - THD (dB)
+     - -60.2 (-61.4)
+     - -61.5 (-57.6)
+     - -56.4 (-57.4)
+   * - supply (uA)
+     - 7.26 (7.48)
+     - 5.71 (5.91)
+     - 8.87 (9.09)
+
+A response run took 430 to 450 CPU seconds and a distortion run 860 to
+890, against 690 and 1660 with the first ring, while the machine ran ten
+simulations on eight cores.
 
 Benches
 -------
@@ -198,20 +441,34 @@ not read.
 ``bench/clock_ring.sp`` is the ring's own bench. It holds one ring under
 the gate load of the core's 28 switches and 20 fF on FRAME, and a second
 loaded ring on a 3.6 V supply with its own 3.6 V CLK, whose supply current
-is the figure of the ring's budget. Both start one-hot with Q1 = 1, so
-they run in order from the first CLK edge, and the record holds twelve
-CLK periods, two whole frames. ``ring_phases.tcl`` fails any period out
-of order, a union or FRAME in the wrong periods, and prints the least gap
-between phases of disjoint sets at 10% of VDD, the least width of phases
-1 to 4, the delay of FRAME after phase 1 and the supply current.
+is the figure of the ring's budget. Both start in phase 1 with both bits
+low, so they run in order from the first CLK edge, and the record holds
+twelve CLK periods, two whole frames, of all 17 outputs. ``ring_phases.tcl``
+fails any period out of order, an output in the wrong periods, a dip of a
+half or union at its inner boundaries, a runt on any output, an output
+that crosses half VDD more or less often than its phases require in a
+frame, and FRAME more than 10 ns from P1. It prints the least gap (the
+phase gap at 10% of VDD between phases of disjoint sets, or the
+complement gap at 90% of VDD, whichever is less), the least width of
+phases 1 to 4, the delay of FRAME after phase 1 and the supply current.
 
-``bench/ring_start.sp`` runs one unloaded ring from each of the sixteen
-power-up states in turn, set by ``alterparam`` and ``.ic`` on the slave
-nodes, for twelve CLK periods each. ``ring_start.tcl`` checks that every
-record starts in its own state and keeps the one-hot order for its last
-eight periods, and prints the CLK periods the worst state needs to reach
-that order. Both scripts share the level and order procedures of
-``bench/ring_order.tcl``.
+``bench/ring_start.sp`` runs one unloaded ring from 20 forced power-up
+states in turn, set by ``alterparam`` and ``.ic`` on the four latch nodes
+(both masters and both slaves): their 16 states with CLK starting low,
+and the four states of the masters with CLK starting high, when the
+masters hold. ``ring_start.tcl`` checks from the recorded latch nodes that
+each state was forced, that every phase rises at most once a period, and
+that the ring keeps the one-hot order for its last eight periods, and
+prints the CLK periods the worst state needs to reach that order. With
+CLK starting low the masters are transparent, so their forced levels last
+only until D reaches them. Both scripts share the level and order
+procedures of ``bench/ring_order.tcl``.
+
+``bench/ring_margin.tcl`` is a command bench. For CK and then CKB it runs
+one unloaded ring with 20, 40, 80, 160, 320 and 640 fF added on that net,
+stopping at the first load at which the ring is not one-hot in order in
+every period or a phase rises other than once a frame, and prints the
+largest load held on each net and the smaller of the two.
 
 Where the benches run
 ---------------------
@@ -235,11 +492,65 @@ filter. The supply current of the core with ideal phases
 fast_hot, and with the ring's 0.80 uA at 3.6 V it makes 9.11 uA against
 the 9.09 uA of the whole filter. The held output of the core with ideal
 phases (``held_thd_db``) is -62.9, -63.0 and -57.1 dB at tt, slow_cold and
-fast_hot, within 1.5 dB of the whole filter at tt and fast_hot but 5.4 dB
-better at slow_cold. The core bench reads the hold at the end of phase 4,
-while it still tracks B2, and the filter bench reads it held, after the
-hold switch has opened. That the charge of the hold switch accounts for
-the difference at slow_cold is the first candidate and has not been run.
+fast_hot. The whole filter read -61.4, -57.6 and -57.4 dB with the first
+ring and reads -60.2, -61.5 and -56.4 dB with the lean ring, within
+2.7 dB of the core everywhere. The core reads the hold at the end of phase
+4 and the filter bench after the hold switch has opened, and the phase
+lines of the core are ideal ramps. Runs of the core bench with the phase
+edges and the lag of each complement changed (``bench/buffer_switched.sp``
+on a copy of ``bench/core_fixture.spice`` whose complements are pulse
+sources of their own) show that the edges of the phase lines move the
+held THD by differences of this size.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase edges (ns)
+     - Complement after its phase (ns)
+     - slow_cold (dB)
+     - fast_hot (dB)
+   * - 10
+     - 0
+     - -64.00
+     - -58.04
+   * - 5
+     - 0
+     - -63.02
+     - -57.08
+   * - 5
+     - 0.5
+     - -61.68
+     - -58.49
+   * - 5
+     - -0.5
+     - -61.48
+     - -55.72
+   * - 1
+     - 0
+     - -60.61
+     - -55.10
+   * - 1
+     - 0.4
+     - not run
+     - -53.23
+   * - 1
+     - -0.4
+     - not run
+     - -57.41
+   * - 1
+     - -0.3
+     - -54.33
+     - not run
+   * - 0.3
+     - -0.3
+     - -47.18
+     - not run
+
+The ring's own phase lines switch in 0.1 to 1.6 ns, each complement 0.1 to
+0.5 ns before its phase, and the whole filter does better than the core
+with ideal ramps of 1 ns, so these ramps bound the effect and do not
+reproduce the ring's edges. Slower phase edges are the lever if the THD
+margin at fast_hot (6.4 dB) is needed.
 
 The gains of the response bench at tt were compared once with the tone
 bench, run by
@@ -356,44 +667,8 @@ the core bench gave 8.36 to 8.88 kHz over the three corners.
 Ring figures on the schematic
 -----------------------------
 
-Made by ``signoff sim signoff/biquad_lpf.toml clock_ring --schematic
---samples 0 --corner CORNER`` and the same for ``clock_ring_start``.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Start (CLK periods)
-     - Least gap (ns)
-     - Least width (ns)
-     - FRAME after P1 (ns)
-     - Supply at 3.6 V (uA)
-   * - tt
-     - 2
-     - 25.3
-     - 1224.0
-     - 0.62
-     - 0.669
-   * - slow_cold
-     - 2
-     - 27.1
-     - 1222.1
-     - 0.72
-     - 0.607
-   * - fast_hot
-     - 2
-     - 24.1
-     - 1225.1
-     - 0.58
-     - 0.801
-   * - limit
-     - at most 4
-     - at least 10
-     - at least 1200
-     -
-     - at most 1.5
-
-The two ring benches took 53 to 97 s and 187 to 192 s of CPU time a corner
-on a shared machine. With one starving device of L 20 um in each delay
-stage the least gap was 8.4 ns at tt and 9.3 ns at fast_hot, which is why
-each stage holds a second one of L 8 um.
+The ring's rows are given with the ring in section Clock ring. FRAME
+follows P1 by 0.49, 0.55 and 0.45 ns at tt, slow_cold and fast_hot. A
+corner took about 26 s of CPU time for ``clock_ring``, 115 s for
+``clock_ring_start`` and 55 s for ``clock_ring_margin`` on a shared
+machine.

@@ -32,28 +32,25 @@ proc clk_points {periods} {
     return $clk
 }
 
-# next power-up state of Q1 to Q4
-proc next_state {state} {
-    lassign $state q1 q2 q3
-    return [list [expr {!($q1 || $q2 || $q3)}] $q1 $q2 $q3]
+# Johnson counter of the ring: Q1 Q2 = 00, 10, 11, 01 in phases 1 to 4
+proc next_count {count} {
+    lassign $count q1 q2
+    return [list [expr {!$q2}] $q1]
 }
 
-# states of a ring started in power-up state k, before the first edge and
-# then in each period
-proc forced_states {k periods} {
-    set state [lmap i {0 1 2 3} {expr {($k >> $i) & 1}}]
-    set states [list $state]
-    for {set n 0} {$n < $periods} {incr n} {
-        set state [next_state $state]
-        lappend states $state
-    }
-    return $states
+# levels of P1 to P4 in a counter state
+proc count_phases {count} {
+    set phase [dict get {{0 0} 1 {1 0} 2 {1 1} 3 {0 1} 4} $count]
+    return [lmap number {1 2 3 4} {expr {$number == $phase}}]
 }
 
 # points of a signal from its level in each period (in units of VDD),
 # the first before edge 0; a change ramps from the edge plus its delay
-proc pwl_points {levels rise fall finish} {
+proc pwl_points {levels rise fall finish {transition ""}} {
     global vdd ramp
+    if {$transition eq ""} {
+        set transition $ramp
+    }
     set points [list 0.0 [expr {[lindex $levels 0] * $vdd}]]
     for {set n 1} {$n < [llength $levels]} {incr n} {
         set from [lindex $levels [expr {$n - 1}]]
@@ -62,10 +59,26 @@ proc pwl_points {levels rise fall finish} {
             continue
         }
         set t [expr {[edge [expr {$n - 1}]] + ($to > $from ? $rise : $fall)}]
-        lappend points $t [expr {$from * $vdd}] [expr {$t + $ramp}] [expr {$to * $vdd}]
+        lappend points $t [expr {$from * $vdd}] [expr {$t + $transition}] [expr {$to * $vdd}]
     }
     lappend points $finish [expr {[lindex $levels end] * $vdd}]
     return $points
+}
+
+# points of a signal that leaves its level at from, ramps to level (in
+# volts), holds it and is back by to; the signal must hold still there
+proc excursion {points from to level} {
+    global ramp
+    lassign [pwl_values $points [list $from $to]] start stop
+    set pairs {}
+    foreach {t value} $points {
+        if {$t < $from || $t > $to} {
+            lappend pairs [list $t $value]
+        }
+    }
+    lappend pairs [list $from $start] [list [expr {$from + $ramp}] $level] \
+        [list [expr {$to - $ramp}] $level] [list $to $stop]
+    return [concat {*}[lsort -real -index 0 $pairs]]
 }
 
 # values of points at sorted times, by linear interpolation

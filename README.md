@@ -26,6 +26,11 @@ Every device is a `sky130_fd_pr__nfet_g5v0d10v5`,
     make         # every layout into build/gds/ and every checked netlist into build/netlist/
     make test    # the guard-ring rule on every cell, the project's tests, then signoff run signoff/biquad_lpf.toml
 
+`make cost` runs `signoff sim signoff/cost.toml cost --schematic --corner tt`,
+a benchmark that gates nothing: the first 40 us of the distortion deck on
+the whole filter and on its core with ideal phases, with their CPU times,
+time points and Newton iterations and the ratios.
+
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. A last
 line of `SIGNOFF OPEN` means every failing item is listed in
 `signoff/pending` with its reason, which the run prints.
@@ -54,6 +59,6 @@ returns a dictionary of its terminals (net, layer and box in um).
 | `design/` | `sizes.tcl`, the device sizes and MIM unit counts that netlists, benches and layouts follow, `write_capacitors.tcl`, which writes the benches' capacitors from it, the capacitor ratio study and the buffer trade |
 | `bench/` | ngspice decks and their Tcl measurement scripts |
 | `rules/` | `guard_ring_check.py`, the guard-ring rule check that `make test` runs on every cell's GDS |
-| `signoff/` | `biquad_lpf.toml` (the sign-off configuration), the locked `biquad_lpf.limits.toml`, `buffer.toml` (the buffer's benches and rows), `capacitor_array.toml` (the array's ratio bench), `clock_ring.toml` (the ring's bench and rows), `filter_typical.toml` (one response run of the whole filter at tt, in CI), `filter_benches.toml` (the filter's benches over every corner and sample and its stretch rows' benches, run outside CI with `signoff run signoff/filter_benches.toml --only spec`), `filter_checks.toml` (the imbalance checks of the supply rejection and feedthrough benches, run outside CI), `crossings.toml` (crossing corners of the buffer, the ring and the filter's distortion, run outside CI) and `pending` |
+| `signoff/` | `biquad_lpf.toml` (the sign-off configuration), the locked `biquad_lpf.limits.toml`, `buffer.toml` (the buffer's benches and rows), `capacitor_array.toml` (the array's ratio bench), `clock_ring.toml` (the ring's benches and rows: phases, start-up from forced states, clock-load margin), `ring_crossings.toml` (the ring's gap and width rows at the crossings that set them), `cost.toml` (the simulation-cost benchmark of `make cost` and the ring's cost stage by stage, outside CI), `filter_typical.toml` (one response run of the whole filter at tt, in CI), `filter_benches.toml` (the filter's benches over every corner and sample and its stretch rows' benches, run outside CI with `signoff run signoff/filter_benches.toml --only spec`), `filter_checks.toml` (the imbalance checks of the supply rejection and feedthrough benches, run outside CI), `crossings.toml` (crossing corners of the buffer, the ring and the filter's distortion, run outside CI) and `pending` |
 | `doc/` | primitive reference, buffer, ratio study, buffer trade, filter netlists and schematic benches, filter benches, filter noise, crossings and the design review table |
 | `tests/` | `run` (the test driver), `cases/`, `fixtures/`, `faults/`, `misses`; `cases/capacitor_array_cases.tcl` lists three capacitor arrays that `make` draws and writes netlists for, and that `signoff run` checks for DRC and LVS with the cells |

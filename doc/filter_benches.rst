@@ -239,7 +239,7 @@ this machine may share one physical core. The CPU time divided by two is
 With the lean ring, its margin bench and its crossing rows, a clean clone
 at commit 266e7f8 took 2270 s (37.8 minutes) of wall time on two logical
 cores by the same command, while a second clean clone ran on two other
-cores. The spec check took 1672 s and the faults 325 s. The lean ring's
+cores. The spec check took 1672 s and the faults 342 s. The lean ring's
 benches take less time than the first ring's, and the margin bench's
 eight samples take about the time saved.
 
